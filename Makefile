@@ -1,0 +1,58 @@
+# DAHPA: 2.4 GHz push-pull PA with tapped-capacitor level control, SKY130.
+#   make typ    pa_full at the typical corner: P_OUT, efficiency, harmonics (schematic)
+#   make cal    cal_xtor at the typical corner: the -8 dBm calibration on transistors + logic
+#   make test   what CI runs: the measurement's tests, then signoff on every configuration
+#   make table  regenerate the C1 table from typical block simulations (rtl/c1_table.svh)
+SHELL    := /bin/bash
+PYTHON   ?= python3
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
+VVP      := build/cosim/dahpa_cosim.vvp
+RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
+
+.PHONY: all deps build typ cal test pytest signoff table clean
+
+all: build
+
+deps: build/.deps
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	@touch $@
+
+build: deps $(VVP) $(STRESS)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Irtl -o $@ rtl/pa_ctrl.sv rtl/dahpa_cosim.sv
+
+build/gen/%.stress.inc: benches/%.sp top/dahpa.spice $(wildcard cells/*.spice) meas/stress.py meas/netlist.py
+	$(PYTHON) -m meas.stress --deck $< --inst x1 --out build/gen/$*.stress
+
+typ: build
+	signoff sim signoff/dahpa.toml pa_full --corner tt
+
+cal: build
+	signoff sim signoff/dahpa.toml cal_xtor --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+test: pytest signoff
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+# C_par: the stage's drain capacitance by AC at tt (about 110 fF) plus an estimated 20 fF of
+# wiring at D; C_det: the detector's load at OUT (1.36 pF coupling in series with the
+# follower gate, plus its bottom plate); C_bp: top/dahpa.spice.
+table: deps
+	signoff sim signoff/dahpa.toml banks --corner tt
+	$(PYTHON) scripts/c1_table.py build/signoff/dahpa.sim.banks/spec/banks/tt/run.log \
+	  --cpar 130 --cdet 230 --cbp 30.6
+
+clean:
+	rm -rf build

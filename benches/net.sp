@@ -1,0 +1,100 @@
+DAHPA network: R' and tuning at D at 2.44 GHz with both banks, the coil and the table's C1 codes
+* D -- coil (6.4 nH + 8.2 ohm) -- VM (30 pF MIM to VSS); D -- bank_c1 -- OUT -- bank_c2 -- VSS; OUT -- 50 ohm load;
+* stand-ins: C_par at D (MIM 150 fF, the push-pull stage) and the detector's coupling cap at OUT (MIM 85 fF).
+* D is driven by a 0.8 V AC source at DC VDD/2 (about the full-power amplitude); linear AC at the banks' DC
+* operating points. The 50 ohm load is the instrument's (ideal), the coil an ideal L and R.
+* C1 codes are rtl/c1_table.svh's entries for C_par = 150 fF (scripts/c1_table.py): C2 0 -> 28, 15 -> 9, 31 -> 2.
+* Per C2 code: rp_ohm = 1/Re(Y) of all at D but the coil (R' that the stage drives), rd_ohm = Re(1/Y) of the whole
+* tank (coil loss included), phase_deg = phase of Z at D (detune), gain = |V_OUT|/|V_D|, pout_dbm at 0.8 V on D,
+* and the loss in each bank (uW, at 0.8 V on D).
+
+VDD vdd 0 {vdd}
+VD d 0 dc {vdd/2} ac 0.8
+* coil: ideal L and R (outside the drawn core; the kit has no inductor)
+VLC d dl 0
+LCOIL dl dr 6.4n
+RCOIL dr vm 8.2
+XCBP vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
+* stand-ins
+XCPAR d 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+RLOAD out 0 50
+* banks, with 0 V sources at their pins to read the power that each one takes
+V1D d d1 0
+V1O out o1 0
+V2O out o2 0
+XC1 vdd 0 d1 o1 b14 b13 b12 b11 b10 bank_c1
+XC2 vdd 0 o2 b24 b23 b22 b21 b20 bank_c2
+VB24 b24 0 dc 0
+VB23 b23 0 dc 0
+VB22 b22 0 dc 0
+VB21 b21 0 dc 0
+VB20 b20 0 dc 0
+VB14 b14 0 dc 0
+VB13 b13 0 dc 0
+VB12 b12 0 dc 0
+VB11 b11 0 dc 0
+VB10 b10 0 dc 0
+
+.control
+set num_threads=1
+save vdd d out i(vd) i(vlc) i(v1d) i(v1o) i(v2o)
+op
+let vddv = v(vdd)
+set vddv = "$&vddv"
+* each entry: 100 x C2 code + C1 code from the table
+foreach pair 0028 1509 3102
+  let pv = $pair
+  let c2code = floor(pv/100)
+  let c1code = pv - 100*c2code
+  set c2s = "$&c2code"
+  set c1s = "$&c1code"
+  let b0 = (c2code - 2*floor(c2code/2)) * $vddv
+  let b1 = (floor(c2code/2) - 2*floor(c2code/4)) * $vddv
+  let b2 = (floor(c2code/4) - 2*floor(c2code/8)) * $vddv
+  let b3 = (floor(c2code/8) - 2*floor(c2code/16)) * $vddv
+  let b4 = floor(c2code/16) * $vddv
+  alter vb20 dc = $&b0
+  alter vb21 dc = $&b1
+  alter vb22 dc = $&b2
+  alter vb23 dc = $&b3
+  alter vb24 dc = $&b4
+  let b0 = (c1code - 2*floor(c1code/2)) * $vddv
+  let b1 = (floor(c1code/2) - 2*floor(c1code/4)) * $vddv
+  let b2 = (floor(c1code/4) - 2*floor(c1code/8)) * $vddv
+  let b3 = (floor(c1code/8) - 2*floor(c1code/16)) * $vddv
+  let b4 = floor(c1code/16) * $vddv
+  alter vb10 dc = $&b0
+  alter vb11 dc = $&b1
+  alter vb12 dc = $&b2
+  alter vb13 dc = $&b3
+  alter vb14 dc = $&b4
+  ac lin 1 2.44e9 2.44e9
+  let ytot = -i(vd)/v(d)
+  let ycoil = i(vlc)/v(d)
+  let yload = ytot - ycoil
+  let rp = 1/real(yload)
+  let rd = real(1/ytot)
+  let ph = 180/pi*cph(1/ytot)
+  let g = abs(v(out)/v(d))
+  let pout = 10*log10(abs(v(out))^2/(2*50)/1e-3)
+  let pc1 = 1e6*0.5*real(v(d)*conj(i(v1d)) + v(out)*conj(i(v1o)))
+  let pc2 = 1e6*0.5*real(v(out)*conj(i(v2o)))
+  echo "c1_code_at_c2_{$c2s} = $c1s"
+  echo "rp_c2_{$c2s}_ohm = $&rp"
+  echo "rd_c2_{$c2s}_ohm = $&rd"
+  echo "phase_c2_{$c2s}_deg = $&ph"
+  echo "gain_c2_{$c2s} = $&g"
+  echo "pout_c2_{$c2s}_dbm = $&pout"
+  echo "loss_c1_c2_{$c2s}_uw = $&pc1"
+  echo "loss_c2_c2_{$c2s}_uw = $&pc2"
+  if $c2s = 0
+    set p0 = "$&pout"
+  end
+  if $c2s = 31
+    let span = $p0 - pout
+    echo "span_db = $&span"
+  end
+end
+.endc
+.end

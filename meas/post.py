@@ -1,0 +1,147 @@
+"""Figures of the DAHPA benches, from the raw file that each bench writes.
+
+Run by signoff after each run of a deck (post = "python3 -m meas.post BENCH"), in the
+project's root, with SIGNOFF_DIR the run's folder. Prints "name = number" lines. Any
+missing or unreadable data is an error (exit 1), never a figure.
+
+The times below are the benches' own schedules (benches/*.sp): change them together.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from meas.pa_meas import MeasError, dbm, envelope, mean_power, pa_figures, read_raw
+
+F0 = 2.44e9
+R_LOAD = 50.0
+CYCLES = 40
+
+
+def out(name: str, value: float) -> None:
+    if not math.isfinite(value):
+        raise MeasError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def pa_full(run: str) -> None:
+    d = read_raw(os.path.join(run, "pa_full.raw"), ["v(out)", "i(vddpa)", "i(vdd)"])
+    t = d["time"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasError("SIGNOFF_VDD is not set")
+    t1 = 200e-9
+    t2 = t1 + CYCLES / F0
+    f1 = pa_figures(t, d["v(out)"], t1, F0, CYCLES, R_LOAD)
+    f2 = pa_figures(t, d["v(out)"], t2, F0, CYCLES, R_LOAD)
+    vs = np.full_like(t, vdd)
+    p_stage = mean_power(t, vs, d["i(vddpa)"], t2, F0, CYCLES)
+    p_core = mean_power(t, vs, d["i(vdd)"], t2, F0, CYCLES)
+    pout_w = 10 ** (f2.pout_dbm / 10) * 1e-3
+    out("pout_dbm", f2.pout_dbm)
+    out("pstage_mw", p_stage * 1e3)
+    out("pcore_mw", p_core * 1e3)
+    out("ptotal_mw", (p_stage + p_core) * 1e3)
+    out("eff_pct", 100 * pout_w / p_stage)
+    out("h2_dbc", f2.h2_dbc)
+    out("h3_dbc", f2.h3_dbc)
+    out("drift_db", abs(f1.pout_dbm - f2.pout_dbm))
+
+
+# pa_step schedule: EN rises at T_EN; code 0 -> 31 at T_UP; 31 -> 0 at T_DN; ends at T_END.
+T_EN, T_UP, T_DN, T_END = 50e-9, 300e-9, 520e-9, 740e-9
+SETTLE_AT = 50e-9     # the settling row looks from 50 ns after a step on
+FINAL = 20            # cycles before the next event that give the settled level
+
+
+def _settled(tk, ak, t_next):
+    sel = (tk < t_next) & (tk >= t_next - FINAL / F0 - 1e-12)
+    if sel.sum() < FINAL // 2:
+        raise MeasError("too few cycles for a settled level")
+    return float(np.mean(ak[sel]))
+
+
+def pa_step(run: str) -> None:
+    d = read_raw(os.path.join(run, "pa_step.raw"), ["v(out)"])
+    t, v = d["time"], d["v(out)"]
+    tk, ak = envelope(t, v, F0, T_EN, T_END - 1e-12)
+    if np.any(ak <= 0):
+        raise MeasError("zero envelope")
+    a_on = _settled(tk, ak, T_UP)
+    a_least = _settled(tk, ak, T_DN)
+    a_back = _settled(tk, ak, T_END)
+    err_db = 20 * np.log10(ak)
+
+    def worst(t_step, t_next, a_final):
+        sel = (tk >= t_step + SETTLE_AT) & (tk < t_next)
+        return float(np.max(np.abs(err_db[sel] - 20 * math.log10(a_final))))
+
+    settle = max(worst(T_UP, T_DN, a_least), worst(T_DN, T_END, a_back))
+    # EN turn-on: the last cycle still more than 1 dB from the settled level
+    sel = (tk >= T_EN) & (tk < T_UP)
+    off = np.abs(err_db[sel] - 20 * math.log10(a_on)) > 1.0
+    en_settle = (tk[sel][np.nonzero(off)[0][-1]] + 0.5 / F0 - T_EN) if off.any() else 0.0
+    out("span_db", 20 * math.log10(a_back / a_least))
+    out("pout_full_dbm", dbm(a_back ** 2 / (2 * R_LOAD)))
+    out("pout_least_dbm", dbm(a_least ** 2 / (2 * R_LOAD)))
+    out("settle_err_db", settle)
+    out("en_settle_ns", en_settle * 1e9)
+
+
+def cal_xtor(run: str) -> None:
+    names = ["v(out)", "v(cmp_clk)", "v(cal_done)"] + [f"v(c2_{b})" for b in range(5)]
+    d = read_raw(os.path.join(run, "cal_xtor.raw"), names)
+    t = d["time"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasError("SIGNOFF_VDD is not set")
+    hi = 0.5 * vdd
+
+    def first_rise(v):
+        idx = np.nonzero((v[:-1] < hi) & (v[1:] >= hi))[0]
+        if len(idx) == 0:
+            raise MeasError("edge not found")
+        return float(t[idx[0] + 1])
+
+    t_done = first_rise(d["v(cal_done)"])
+    t_strobe = first_rise(d["v(cmp_clk)"])
+    t_meas = t_done + 200e-9
+    if t_meas + CYCLES / F0 > t[-1]:
+        raise MeasError("the run ends before the measured window")
+    f = pa_figures(t, d["v(out)"], t_meas, F0, CYCLES, R_LOAD)
+    i_meas = np.searchsorted(t, t_meas)
+    code = sum((1 << b) for b in range(5) if d[f"v(c2_{b})"][i_meas] > hi)
+    # the envelope's drift over the 60 ns before the first decision
+    tk, ak = envelope(t, d["v(out)"], F0, t_strobe - 62e-9, t_strobe)
+    out("err_db", abs(f.pout_dbm - (-8.0)))
+    out("pout_dbm", f.pout_dbm)
+    out("code", float(code))
+    out("first_strobe_err_db", abs(20 * math.log10(ak[-1] / ak[0])))
+    out("cal_ns", (t_done) * 1e9)
+
+
+BENCHES = {"pa_full": pa_full, "pa_step": pa_step, "cal_xtor": cal_xtor}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        BENCHES[argv[0]](run)
+    except MeasError as exc:
+        print(f"post {argv[0]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

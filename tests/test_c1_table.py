@@ -1,0 +1,47 @@
+"""Known-answer tests of the C1 table's network solution (scripts/c1_table.py)."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("c1_table", Path(__file__).parents[1] / "scripts" / "c1_table.py")
+c1_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(c1_table)
+
+
+def rprime(c1, c2, cpar=0.15e-12):
+    y_load, y_tot, gain = c1_table.network((c2, 0.0), (c1, 0.0, 0j, 0j), cpar, 0.0, 1e-6)
+    return 1 / y_load.real, y_tot, abs(gain)
+
+
+def test_plan_points():
+    # The plan's exact solutions at C_par = 0.15 pF: 500 ohm at C1 0.68 / C2 1.02 pF,
+    # 3500 ohm at 0.57 / 4.07 pF; each near resonance with the 6.4 nH coil.
+    r, y, g = rprime(0.68e-12, 1.02e-12)
+    assert r == pytest.approx(500, rel=0.04)
+    assert g * 0.9 == pytest.approx(0.286, rel=0.05)   # 0.9 V at D gives 286 mV at OUT
+    r, y, g = rprime(0.57e-12, 4.07e-12)
+    assert r == pytest.approx(3500, rel=0.05)
+
+
+def test_swapped_banks_differ():
+    # C1 and C2 swapped is a different network (a swapped-port slip must show)
+    r_ok, _, _ = rprime(0.68e-12, 1.02e-12)
+    r_sw, _, _ = rprime(1.02e-12, 0.68e-12)
+    assert abs(r_sw - r_ok) / r_ok > 0.3
+
+
+def test_missing_log_fails(tmp_path):
+    assert c1_table.main([str(tmp_path / "none.log"), "--out", "-", "--codes", "-"]) == 1
+
+
+def test_garbled_log_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vdd_v = 1.8\nc2_code00_ff = abc\n")
+    assert c1_table.main([str(log), "--out", "-", "--codes", "-"]) == 1
+
+
+def test_truncated_log_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vdd_v = 1.8\n" + "".join(f"c2_code{c:02d}_ff = {500 + 100 * c}\n" for c in range(10)))
+    assert c1_table.main([str(log), "--out", "-", "--codes", "-"]) == 1
