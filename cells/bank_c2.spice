@@ -2,8 +2,8 @@
 * Ports: VDD VSS OUT B4 B3 B2 B1 B0
 *   OUT  tap node (50 ohm load, detector coupling cap, bottom side of C1); near 0 V DC, +-0.33 V at 2.44 GHz
 *   B4..B0  code C2[4:0] from the logic, 0 / VDD; Bk = 1 switches in 2^k units. Code 0 = least C2 = full power.
-* C2 = 0.53 pF (code 0) to 4.36 pF (code 31) at tt (AC, benches/banks.sp), plus the detector's 85 fF coupling cap
-* outside the cell and the bottom-plate load of bank_c1: R' at D about 380 to 3500 ohm with C1 from the table.
+* C2 = 0.53 pF (code 0) to 4.36 pF (code 31) at tt (AC, benches/banks.sp), plus the detector's load at OUT (about
+* 0.23 pF, cells/det.spice) and the bottom-plate load of bank_c1: R' at D about 390 to 3400 ohm with C1 from the table.
 * Every MIM is the one unit 8.1 x 8.1 um (136.1 fF at tt), arrayed (1 fixed, 2^k per bit), so the binary
 * ratio holds at every cap corner. Unit switch 20 um nfet: Ron about 39 ohm, Q of an on unit about 13; off, its
 * drain junction and overlap leave about 12 fF of each unit in circuit. Loss at code 0 (all off): ESR 3 ohm,

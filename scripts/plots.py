@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, from the raw files of one signoff run at the typical corner.
+
+    python3 scripts/plots.py PA_STEP_RAW CAL_XTOR_RAW RUN_NAME
+
+writes docs/img/envelope_steps.png (pa_step: output envelope through the EN turn-on and
+both full-range code steps) and docs/img/calibration.png (cal_xtor: the -8 dBm search on
+transistors with the logic: C2 code, detector difference, output envelope). Both are
+schematic simulations; RUN_NAME is printed on each plot.
+"""
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, ".")
+from meas.pa_meas import envelope, read_raw  # noqa: E402
+
+F0 = 2.44e9
+
+
+def dbm(a):
+    return 10 * np.log10(a ** 2 / 100 / 1e-3)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    step_raw, cal_raw, run = argv
+    d = read_raw(step_raw, ["v(out)"])
+    tk, ak = envelope(d["time"], d["v(out)"], F0, 0.0, d["time"][-1] - 1e-12)
+    fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
+    ax.plot(tk * 1e9, dbm(np.maximum(ak, 1e-6)), lw=1)
+    ax.set_ylim(-30, 2)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("P_OUT per LO cycle (dBm)")
+    ax.set_title("EN on at 50 ns, C2 0 -> 31 at 300 ns, 31 -> 0 at 520 ns", fontsize=9)
+    ax.text(0.01, 0.02, f"schematic, tt; {run}", transform=ax.transAxes, fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig("docs/img/envelope_steps.png")
+
+    names = ["v(out)", "v(x1.detp)", "v(x1.detn)"] + [f"v(c2_{b})" for b in range(5)]
+    c = read_raw(cal_raw, names)
+    t = c["time"]
+    code = sum(((c[f"v(c2_{b})"] > 0.9).astype(int) << b) for b in range(5))
+    tk, ak = envelope(t, c["v(out)"], F0, 0.0, t[-1] - 1e-12)
+    fig, axs = plt.subplots(3, 1, figsize=(6, 5), dpi=100, sharex=True)
+    axs[0].step(t * 1e9, code, where="post", lw=1)
+    axs[0].set_ylabel("C2 code")
+    axs[1].plot(t * 1e9, (c["v(x1.detp)"] - c["v(x1.detn)"]) * 1e3, lw=0.8)
+    axs[1].set_ylabel("DETP - DETN (mV)")
+    axs[1].set_ylim(-30, 30)
+    axs[2].plot(tk * 1e9, dbm(np.maximum(ak, 1e-6)), lw=1)
+    axs[2].axhline(-8, color="k", lw=0.5, ls="--")
+    axs[2].set_ylim(-16, 0)
+    axs[2].set_ylabel("P_OUT (dBm)")
+    axs[2].set_xlabel("time (ns)")
+    axs[0].set_title("-8 dBm start-up calibration: transistors with the logic", fontsize=9)
+    axs[2].text(0.01, 0.04, f"schematic, tt; {run}", transform=axs[2].transAxes, fontsize=7)
+    for a in axs:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig("docs/img/calibration.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
