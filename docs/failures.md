@@ -3,6 +3,27 @@
 Each failure met while the blocks were designed and put together, with its cause and fix.
 Figures are from schematic simulations at the typical corner unless a corner is named.
 
+## Output stage and LO buffer
+
+- **Push-pull unbalanced.** With PMOS:NMOS width at 3:1, VM sat at 0.71 V, D clipped at VSS,
+  H2 was -15 dBc and the PMOS |Vgd| reached 2.02 V at tt. Fix: 5:1 (160 / 32 um), which
+  centres VM near 0.90 V.
+- **Not settled 200 ns after EN rose (0.14 dB).** 2 pF bias decaps recharged through 50 to
+  120 kOhm of DAC output resistance. Fix: a lower-resistance P-side DAC output and decaps
+  sized for equal N and P recovery (1 pF on VBN, 0.2 pF on VBP).
+- **PMOS |Vgd| of 2.09 V for about 30 ns after EN rose.** The clamps had pulled the DAC
+  outputs to the rails and the P side recovered more slowly, so the NMOS ran while the PMOS
+  gate was still above VDD. Fix: equal N and P recovery time constants.
+- **Coupling-cap charge off by about VDD at each restart.** With lo_buf static at a rail
+  while EN was low, one gate went to about VDD + 0.9 V at the first LO edge. Fix: lo_buf's
+  output is three-stated with EN low and held at VDD/2 by a res_high_po divider.
+- **lo_buf's output bottomed at 0.50 V at ss_hot (P_OUT -5.6 dBm).** The series-pfet NOR
+  predriver was too weak. Fix: NOR pull-up 2 x 8 um and output NMOS 15 um (0.18 V, -3.4 dBm).
+- **A hand-built ss_hot header loaded the ff transistor parameters**, so ss_hot looked like
+  -3.2 dBm. Fix: corners are taken only from `signoff sim`.
+- **DAC top code too low.** A 1 um nfet replica topped out at VT + 0.09 V. Fix: 0.5 um,
+  which reaches VT + 0.14 V.
+
 ## Banks and the C1 table
 
 - **ngspice vectors lost across analyses (banks bench).** Vectors made with `let` before an
@@ -52,6 +73,19 @@ Figures are from schematic simulations at the typical corner unless a corner is 
   B1 to B3 (SPICE names ignore case), which drove the output to a rail. Fix: renamed.
 
 ## Integration
+
+- **C1 table off the end of its bank.** The detector loads OUT with about 0.23 pF (not the
+  plan's 85 fF) and the stage puts about 130 fF at D: with the table made for 85 fF and
+  150 fF, the full-power code needed more C1 than the bank had. Fix: bank_c1's fixed MIM
+  from 15.9 to 16.3 um, and the table regenerated with the measured loads.
+- **Every clock rise counted twice in the co-simulated logic.** The adc_bridges had an
+  undefined band between 30% and 70% of VDD, so each clock edge went 0 -> X -> 1, two
+  posedges; the search ran at twice its planned rate. Fix: the input bridges switch at
+  VDD/2 with no undefined band, as a logic input does.
+- **Planted fault not caught.** Swapping the two gate-bias nets at pa_stage raised ptotal
+  at tt only from 4.70 to 7.32 mW (limit 8 mW): the AC-coupled drive dominates the stage's
+  bias. The fault stays as a listed miss; a second circuit fault (lo_buf's predriver phase:
+  full-power P_OUT falls to -14.6 dBm at tt, below the -8 dBm level) is aimed at func_tt.
 
 - **d_cosim maps a vector's first port to its top bit.** With the bench's ports listed from
   bit 0 up, the logic's reset sat on a code input and nothing ran. Fix: the cal_xtor bench
