@@ -38,7 +38,8 @@ class Mos:
 def _logical_lines(text: str) -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        # ngspice's inline comments: ';' anywhere, '$' after white space
+        line = re.split(r"\s\$", raw.split(";")[0])[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -123,6 +124,8 @@ def mos_under(files: list[Path], top_cell: str, top_path: str, top_nodes: list[s
     top = subs.get(top_cell.lower())
     if top is None:
         raise NetlistError(f"no subcircuit {top_cell}")
+    if len(top_nodes) != len(top.ports):
+        raise NetlistError(f"{top_path}: {top_cell} has {len(top.ports)} ports, {len(top_nodes)} given")
     bind = dict(zip(top.ports, [n.lower() for n in top_nodes]))
     for tok in top.lines:
         if not tok[0].startswith("x"):

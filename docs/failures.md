@@ -74,6 +74,12 @@ Figures are from schematic simulations at the typical corner unless a corner is 
 
 ## Integration
 
+- **The stress figure missed 17 devices.** Its netlist reader kept ngspice's inline '$'
+  comments as words, so every MOS line that carried one (the bank_c1 switches among them)
+  was read as some other subcircuit and left out. Fix: inline comments are stripped as
+  ngspice strips them, with a known-answer test; pa_step's figure at tt rose from 1.89 to
+  1.92 V (a bank_c2 device).
+
 - **C1 table off the end of its bank.** The detector loads OUT with about 0.23 pF (not the
   plan's 85 fF) and the stage puts about 130 fF at D: with the table made for 85 fF and
   150 fF, the full-power code needed more C1 than the bank had. Fix: bank_c1's fixed MIM

@@ -14,7 +14,7 @@ ff_cold of the locked limits file, as `signoff run signoff/dahpa.toml` ran them.
 | DR4 Acquisition and ripple of the peak hold trade against each other | det bench (acq_ns to 0.5 mV, ripple_mv, reset_ns), row det_acq; cal_xtor's first_strobe_err_db | Shown: acquisition 37 ns tt, 71 ns ss_hot, 65 ns ss_cold, 18 ns ff_cold, within the logic's M = 4 cycles (80 ns); ripple 0.7 to 1.2 mV. The model's fitted ddt: not built yet. |
 | DR5 The search decided its MSB while the PA was still starting | cal_xtor (err_db, first_strobe_err_db), at every corner | Shown at tt: the start state holds pa_en and det_en for N_START = 8 cycles; the envelope moved 0.016 dB in the 60 ns before the first decision; result code 23, -8.007 dBm. At ss_cold the result is 1.82 dB off (func pending). The logic bench case on the start state: not built yet. |
 | DR6 EN edges dumped VM and restarted the gate bias | pa_step en_settle_ns | Shown: EN turn-on to 1 dB in 75 ns at tt (161 ns ss_hot, 102 ns ss_cold, 41 ns ff_cold). EN low clamps the gates and holds lo_buf's output at VDD/2, so VM and the coupling caps keep their charge. |
-| DR7 Gate oxide overstress, unseen by the planned stress figure | pa_full and pa_step vstress_v (worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device of pa_stage, bank_c1 and bank_c2), rows vstress_full and vstress_step | Shown at tt (1.81 / 1.89 V), ss_hot and ss_cold. Not shown at ff_cold: 1.99 V at full power and 2.10 V across the EN and code edges, from D's swing (pending). |
+| DR7 Gate oxide overstress, unseen by the planned stress figure | pa_full and pa_step vstress_v (worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device of pa_stage, bank_c1 and bank_c2), rows vstress_full and vstress_step | Shown at tt (1.81 / 1.92 V), ss_hot and ss_cold. Not shown at ff_cold: 1.99 V at full power and 2.10 V across the EN and code edges, from D's swing (pending). |
 | DR8 The model gave the logic nothing to read | the cal_model bench (row level_cal) | Not built yet: the model is not written. |
 | DR9 Figures were taken inside transients | pa_full drift_db (row drift_full); cal_xtor's 200 ns settle before its window | Shown at tt (0.007 dB) and ff_cold (0.001 dB); not at ss_hot (0.14 dB) and ss_cold (0.17 dB) (pending). cal_xtor measures 200 ns after cal_done. |
 
@@ -27,4 +27,4 @@ built here.
 |---|---|---|
 | Rows judged on extracted layout can pass on schematics (eff_full, pout_full, model_agree in a configuration of kind models) | signoff's table marks each figure "on the schematic"; signoff/pending's layout item | Held for the plan. Nothing is drawn yet, so every figure is schematic and says so. The rule for when the layout lands (pa_full and model_check simulate the extracted pa_stage, bank_c1 and bank_c2, and fail if one is missing or stale) stands in signoff/pending under layout. |
 | VREF refitted at each corner would hide the detector's drift | benches/levels.inc (one committed VREF - VCM per level: 32.5, 48.3, 70.3 mV, from the det bench at tt without mismatch); det_drift; cal_xtor | Held for the plan; fixed. cal_xtor and the det bench use the same three values at every corner; the drift shows (ss_cold -0.69 dB, pending). cal_model will use them too. |
-| Each EN turn-on overstresses an output device when both gates share one buffer output idling at a rail | pa_step vstress_v across the EN edge, row vstress_step | Held for the plan; fixed another way: lo_buf's output is three-stated with EN low and held at VDD/2, its running average, so neither coupling cap restarts a supply away from its charge. vstress_step 1.89 V at tt. At ff_cold it reads 2.10 V over the whole run against 1.99 V in pa_full's steady window; where in the run the 2.10 V falls has not been traced yet (pending). |
+| Each EN turn-on overstresses an output device when both gates share one buffer output idling at a rail | pa_step vstress_v across the EN edge, row vstress_step | Held for the plan; fixed another way: lo_buf's output is three-stated with EN low and held at VDD/2, its running average, so neither coupling cap restarts a supply away from its charge. vstress_step 1.92 V at tt. At ff_cold it reads 2.10 V over the whole run against 1.99 V in pa_full's steady window; where in the run the 2.10 V falls has not been traced yet (pending). |
