@@ -57,8 +57,12 @@ SETTLE_AT = 50e-9     # the settling row looks from 50 ns after a step on
 FINAL = 20            # cycles before the next event that give the settled level
 
 
+HALF = 0.5 / F0       # an envelope point stands for the cycle tk - HALF .. tk + HALF
+
+
 def _settled(tk, ak, t_next):
-    sel = (tk < t_next) & (tk >= t_next - FINAL / F0 - 1e-12)
+    """Mean envelope of the FINAL whole cycles that end by t_next."""
+    sel = (tk + HALF <= t_next) & (tk - HALF >= t_next - (FINAL + 1) / F0)
     if sel.sum() < FINAL // 2:
         raise MeasError("too few cycles for a settled level")
     return float(np.mean(ak[sel]))
@@ -76,14 +80,15 @@ def pa_step(run: str) -> None:
     err_db = 20 * np.log10(ak)
 
     def worst(t_step, t_next, a_final):
-        sel = (tk >= t_step + SETTLE_AT) & (tk < t_next)
+        # whole cycles from 50 ns after the step until the next event
+        sel = (tk - HALF >= t_step + SETTLE_AT) & (tk + HALF <= t_next)
         return float(np.max(np.abs(err_db[sel] - 20 * math.log10(a_final))))
 
     settle = max(worst(T_UP, T_DN, a_least), worst(T_DN, T_END, a_back))
     # EN turn-on: the last cycle still more than 1 dB from the settled level
-    sel = (tk >= T_EN) & (tk < T_UP)
+    sel = (tk - HALF >= T_EN) & (tk + HALF <= T_UP)
     off = np.abs(err_db[sel] - 20 * math.log10(a_on)) > 1.0
-    en_settle = (tk[sel][np.nonzero(off)[0][-1]] + 0.5 / F0 - T_EN) if off.any() else 0.0
+    en_settle = (tk[sel][np.nonzero(off)[0][-1]] + HALF - T_EN) if off.any() else 0.0
     out("span_db", 20 * math.log10(a_back / a_least))
     out("pout_full_dbm", dbm(a_back ** 2 / (2 * R_LOAD)))
     out("pout_least_dbm", dbm(a_least ** 2 / (2 * R_LOAD)))

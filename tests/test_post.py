@@ -1,0 +1,83 @@
+"""Known-answer tests of the pa_step and cal_xtor figures (meas/post.py)."""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from meas import post
+from meas.pa_meas import MeasError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(tmp_path, case, params):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (CASES / case).read_text()
+    line = ".param " + " ".join(f"{k}={v}" for k, v in params.items())
+    deck = re.sub(r"^\.param .*$", line, deck, count=1, flags=re.M)
+    (tmp_path / case).write_text(deck)
+    subprocess.run(["ngspice", "-b", case], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+@pytest.mark.parametrize("eu,ed", [(1.4, 0.9), (1.1, 0.7)])
+def test_pa_step_known_answers(tmp_path, capsys, eu, ed):
+    # unequal settling errors, the larger after the up-step, then after the down-step
+    simulate(tmp_path, "steps.sp", {"eu": eu, "ed": ed})
+    post.pa_step(str(tmp_path))
+    f = figures(capsys)
+    assert f["span_db"] == pytest.approx(20 * math.log10(3), abs=0.05)
+    assert f["pout_full_dbm"] == pytest.approx(10 * math.log10(0.3 ** 2 / 100 / 1e-3), abs=0.05)
+    # 50 ns after a step the envelope is halfway back: error 20 log10((e + 1) / 2)
+    want = max(abs(20 * math.log10((eu + 1) / 2)), abs(20 * math.log10((ed + 1) / 2)))
+    assert f["settle_err_db"] == pytest.approx(want, abs=0.05)
+    # EN: the linear ramp from 50 ns reaches 1 dB below 0.3 V at 50 + 89.1 ns
+    assert f["en_settle_ns"] == pytest.approx(89.1, abs=1.0)
+
+
+@pytest.mark.parametrize("bits,code", [((1, 0, 1, 1, 1), 23), ((1, 1, 1, 0, 1), 29)])
+def test_cal_xtor_known_answers(tmp_path, capsys, monkeypatch, bits, code):
+    # code bits in both orders of an unequal pattern: a swapped bit order reads 29 for 23
+    b4, b3, b2, b1, b0 = bits
+    simulate(tmp_path, "cal_trace.sp", {"b4": b4, "b3": b3, "b2": b2, "b1": b1, "b0": b0, "amp": 0.1259})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.cal_xtor(str(tmp_path))
+    f = figures(capsys)
+    assert f["code"] == code
+    assert f["pout_dbm"] == pytest.approx(-8.0, abs=0.05)
+    assert f["err_db"] == pytest.approx(0.0, abs=0.05)
+    assert f["cal_ns"] == pytest.approx(906, abs=1)
+    assert f["first_strobe_err_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_cal_xtor_error_sign(tmp_path, capsys, monkeypatch):
+    # 2 dB above target reads 2 dB of error, not -2
+    simulate(tmp_path, "cal_trace.sp", {"b4": 1, "b3": 0, "b2": 1, "b1": 1, "b0": 1,
+                                        "amp": 0.1259 * 10 ** (2 / 20)})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.cal_xtor(str(tmp_path))
+    assert figures(capsys)["err_db"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_missing_raw_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for bench in (post.pa_full, post.pa_step, post.cal_xtor):
+        with pytest.raises(MeasError):
+            bench(str(tmp_path))
+
+
+def test_truncated_step_raw_fails(tmp_path):
+    simulate(tmp_path, "steps.sp", {"eu": 1.4, "ed": 0.9})
+    raw = tmp_path / "pa_step.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) // 2])
+    with pytest.raises(MeasError):
+        post.pa_step(str(tmp_path))

@@ -74,6 +74,11 @@ Figures are from schematic simulations at the typical corner unless a corner is 
 
 ## Integration
 
+- **pa_step's settled levels took in the next step.** The last envelope cycle "before" a
+  step was chosen by its centre, so a cycle that ended after the step counted; a test
+  with a known envelope read the span 0.05 dB low. Fix: only whole cycles that end by the
+  next event count, for the settled levels, the settling error and the EN turn-on alike.
+
 - **The stress figure missed 17 devices.** Its netlist reader kept ngspice's inline '$'
   comments as words, so every MOS line that carried one (the bank_c1 switches among them)
   was read as some other subcircuit and left out. Fix: inline comments are stripped as
