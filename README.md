@@ -29,18 +29,19 @@ equations. Benches: plain ngspice decks in `benches/`; the FFT measurement in `m
 
 Every figure below is from the schematic (kit devices with junction areas and estimated
 wire loads; nothing is drawn or extracted yet), worst over the corners tt, ss_hot, ss_cold
-and ff_cold, as `signoff run signoff/dahpa.toml` printed them on 2026-12-20 (its table
-build/signoff/dahpa/spec/table.md). The first sixteen rows are the specification's; the
-rest are the project's own. Rows judged on extracted layout (efficiency, full-power P_OUT,
-model agreement) are not signed off by a schematic figure.
+and ff_cold. The table is the one that `signoff run signoff/dahpa.toml` wrote
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit eb39f31
+on 2026-12-20. The first sixteen rows are the specification's, the rest the project's
+own. Rows judged on extracted layout (efficiency, full-power P_OUT, model agreement) are
+not signed off by a schematic figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 16.977 | % | ss_cold | 16.977 | 47.037 | missed on the schematic |
 | P_OUT into 50 ohm at the full-power code | at least -6 | -10.419 | dBm | ss_cold | -10.419 | 0.58351 | missed on the schematic |
-| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 6.1617 | dB | ss_cold | 6.1617 | 9.6234 | met on the schematic |
+| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 6.162 | dB | ss_cold | 6.162 | 9.6232 | met on the schematic |
 | Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 |  | dB |  |  |  | not measured |
-| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.53862 | dB | ss_cold | 0.029161 | 0.53862 | met on the schematic |
+| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.53827 | dB | ss_cold | 0.029033 | 0.53827 | met on the schematic |
 | Total supply power at the full-power code | at most 8 | 4.7049 | mW | tt | 4.7049 | 4.7049 | met on the schematic |
 | Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 |  | dB |  |  |  | not measured |
 | Second harmonic at the full-power code | at most -30 | -17.977 | dBc | ss_cold | -28.757 | -17.977 | missed on the schematic (stretch) |
@@ -53,7 +54,7 @@ model agreement) are not signed off by a schematic figure.
 | Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
 | Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9909 | V | ff_cold | 1.6265 | 1.9909 | missed on the schematic |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.0957 | V | ff_cold | 1.7282 | 2.0957 | missed on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.0957 | V | ff_cold | 1.7443 | 2.0957 | missed on the schematic |
 | P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.16783 | dB | ss_cold | 0.0011401 | 0.16783 | missed on the schematic |
 | Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.086314 | V | ss_cold | -0.086314 | -0.0045321 | met on the schematic |
 | Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | 0.086117 | V | ff_cold | -0.069168 | 0.086117 | met on the schematic |
@@ -66,7 +67,8 @@ At the typical corner (schematic): P_OUT -0.21 dBm at the full-power code, drain
 efficiency 47.0%, total supply 4.70 mW; span 9.6 dB; the -8 dBm calibration on transistors
 with the logic ends at code 23 and -8.007 dBm.
 
-Plots (schematic, typical corner, from `make typ`-style runs of `signoff sim`):
+Plots (schematic, typical corner; `signoff sim signoff/dahpa.toml pa_step` and `cal_xtor`
+at tt, drawn by scripts/plots.py, which writes them):
 `docs/img/envelope_steps.png` (output envelope through EN turn-on and both full-range
 code steps) and `docs/img/calibration.png` (the -8 dBm search on transistors with the
 logic).
