@@ -61,11 +61,11 @@ HALF = 0.5 / F0       # an envelope point stands for the cycle tk - HALF .. tk +
 
 
 def _settled(tk, ak, t_next):
-    """Mean envelope of the FINAL whole cycles that end by t_next."""
-    sel = (tk + HALF <= t_next) & (tk - HALF >= t_next - (FINAL + 1) / F0)
-    if sel.sum() < FINAL // 2:
+    """Mean envelope of the last FINAL whole cycles that end by t_next."""
+    last = ak[tk + HALF <= t_next][-FINAL:]
+    if len(last) < FINAL:
         raise MeasError("too few cycles for a settled level")
-    return float(np.mean(ak[sel]))
+    return float(np.mean(last))
 
 
 def pa_step(run: str) -> None:

@@ -1,7 +1,8 @@
 # Design failures and their fixes
 
 Each failure met while the blocks were designed and put together, with its cause and fix.
-Figures are from schematic simulations at the typical corner unless a corner is named.
+Figures are from schematic simulations, by `signoff sim` of the bench named (or of the
+block's design bench) at the typical corner unless a corner is named.
 
 ## Output stage and LO buffer
 
