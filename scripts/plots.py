@@ -3,8 +3,8 @@
 
     python3 scripts/plots.py PA_STEP_RAW CAL_XTOR_RAW RUN_NAME
 
-writes docs/img/envelope_steps.png (pa_step: output envelope through the EN turn-on and
-both full-range code steps) and docs/img/calibration.png (cal_xtor: the -8 dBm search on
+writes doc/img/envelope_steps.png (pa_step: output envelope through the EN turn-on and
+both full-range code steps) and doc/img/calibration.png (cal_xtor: the -8 dBm search on
 transistors with the logic: C2 code, detector difference, output envelope). Both are
 schematic simulations; RUN_NAME is printed on each plot.
 """
@@ -42,7 +42,7 @@ def main(argv):
     ax.text(0.01, 0.02, f"schematic, tt; {run}", transform=ax.transAxes, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig("docs/img/envelope_steps.png")
+    fig.savefig("doc/img/envelope_steps.png")
 
     names = ["v(out)", "v(x1.detp)", "v(x1.detn)"] + [f"v(c2_{b})" for b in range(5)]
     c = read_raw(cal_raw, names)
@@ -65,7 +65,7 @@ def main(argv):
     for a in axs:
         a.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig("docs/img/calibration.png")
+    fig.savefig("doc/img/calibration.png")
     return 0
 
 

@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit, the second time as cases against the landed
+first cut, and again after the first cut ran at typical and when the drive was revised. Each
+finding below names the case that failed, how much it mattered, what was done and the test or
+run that covers it. No limit of the specification was eased for any of them.
+
+Severity is *high* where a binding row of the specification fails, *medium* where a project
+row or a line of the level budget fails, and *low* where only the records or the plan were
+wrong.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - Efficiency and full-power budgets did not add up: ss_hot, extracted, C2 = 0 gave
+       about 14% against the 20% row with a 3 mW stage.
+     - high
+     - Class-B arithmetic sets the stage at 2.0 mW typical and 1.6 mW at ss_hot, 25% on the
+       schematic at every corner, and C2 reaches about 400 ohm at D.
+     - pa_full at every corner (pstage_mw, eff_pct, pout_dbm), rows eff_full and pout_full.
+   * - DR2
+     - Bias DACs ratioed to VDD could not hold "near VT": one P code moved the PMOS drive
+       about 5:1 from ss to ff.
+     - high
+     - Each string hangs from a diode-connected replica of its stage device.
+     - bias_dac bench, rows bias_vt_n and bias_vt_p at every corner.
+   * - DR3
+     - The -8 dBm level budget treated the detector as linear: about 1.9 dB against 1.5 dB.
+     - high
+     - Coupling of at least 0.85, follower pair and comparator sigma of 0.7 mV each, the
+       temperature term carried in the budget.
+     - det bench (rows det_drift, det_acq), the offset bench of the detection chain under
+       mismatch (row det_offset, six samples at every corner).
+   * - DR4
+     - Acquisition and ripple of the peak hold trade against each other: a quiet hold is
+       about 2 dB low at a 40 ns strobe.
+     - high
+     - Per bit: code, wait K, reset, wait M of at least five time constants, strobe. Ripple
+       about 1.5 mV and a time constant about 8 ns.
+     - det bench (acq_ns, ripple_mv, row det_acq); cal_xtor's first_strobe_err_db.
+   * - DR5
+     - The search decided its MSB while the PA was still starting, so the -8 dBm result was
+       1.3 to 1.7 dB off at tt.
+     - high
+     - A start state of N_START cycles with pa_en and det_en high; detector sinks on from
+       reset.
+     - cal_xtor at every corner (rows func_tt and func, first_strobe_err_db).
+   * - DR6
+     - EN edges dumped VM and restarted the gate bias, so every EN rise waited on VM.
+     - medium
+     - EN low clamps the NMOS gate to VSS and the PMOS gate to VDD, and stops the drive.
+     - pa_step en_settle_ns at every corner.
+   * - DR7
+     - Gate oxide overstress at ff_cold was unseen by a stress figure that looked at
+       Vds and Vgs only (NMOS Vgd 2.13 V).
+     - medium
+     - vstress_v is the worst of Vgs, Vgd and Vds of every device of pa_stage, bank_c1 and
+       bank_c2; C1's switch gates run from a lowered rail.
+     - pa_full and pa_step vstress_v, rows vstress_full and vstress_step.
+   * - DR8
+     - The model gave the logic nothing to read (no VREF, DET_RST or CMP).
+     - high
+     - The model takes VREF and DET_RST and gives CMP through the same bridge as on
+       transistors.
+     - The cal_model bench (row level_cal). Not built yet.
+   * - DR9
+     - Figures were taken inside transients that the plan allowed (up to about 1 dB off).
+     - medium
+     - At least 200 ns of settling before any measured window; pa_full prints the difference
+       of two successive 40-cycle windows.
+     - pa_full drift_db (row drift_full); cal_xtor's settle before its window.
+   * - DR10
+     - The LO buffer stopped swinging at ss_cold (0.57 to 1.64 V), and the whole PA collapsed
+       there: -10.4 dBm, 17%, the -8 dBm search at code 0.
+     - high
+     - A buffer with separate N and P drive outputs, sized at ss_cold, rail to rail with a
+       duty cycle of 50 +- 5% at every corner, N and P balanced so that VM stays near VDD/2.
+     - lo_buf bench with the stage as its load (rows at every corner); pa_full, pa_step and
+       cal_xtor at every corner.
+   * - DR11
+     - The review table was not where the specification puts it, nor in its form.
+     - low
+     - This file, in the documents folder doc/, with every finding of every review.
+     - This file.
+   * - DR12
+     - The detection chain's noise was never estimated, so a search that works in a noiseless
+       transient may dither on silicon.
+     - medium
+     - A .noise estimate of the detector's and the preamplifier's input-referred noise,
+       labelled as an estimate, set beside offset in the level budget.
+     - The noise bench of the detection chain, row det_noise at every corner.
+   * - DR13
+     - Efficiency over the whole IP is set by the LO buffer (2.5 mW against the stage's 2.0).
+     - low
+     - None needed for a row (4.7 mW against 8 mW). The buffer is sized for the ss_cold drive,
+       not more, and its power is printed.
+     - pa_full prints pbuf_mw and P_OUT over total power.
+   * - DR14
+     - EN turn-on overstressed the NMOS because the gate clamps drained the bias DACs (VBN
+       0.58 to 0.21 V; NMOS Vgd about 2.26 V at C2 = 31 for tens of ns).
+     - medium
+     - The bias path opens while EN is low, so the decaps hold VBN and VBP.
+     - pa_step with a second EN edge (low for at least 100 ns, back high at C2 = 31),
+       vstress_v naming device, terminal pair and time, at every corner.
+   * - DR15
+     - Two drive outputs that each meet 50 +- 5% can still overlap: 41 ps of shoot-through a
+       cycle, about 1 mW at ff_cold.
+     - medium
+     - The drive is specified at the stage gates: the NMOS on-window inside the PMOS
+       off-window with 0 to 10 ps of dead time, common duty within 2%, both outputs from one
+       node through last stages of one topology.
+     - lo_buf bench (overlap, dead time, duty, swing) at every corner; pa_full's VM and stage
+       power.
+   * - DR16
+     - A cascode with its gates on the rails only moves the ff_cold stress, and the C1 table
+       had no headroom at either end of its bank.
+     - medium
+     - No rail-gated cascode. bank_c1 is re-centred after extraction so that both ends of the
+       table keep at least two codes, and the generator prints that headroom.
+     - pa_full and pa_step at ff_cold with vstress_v naming device and pair; the C1 table
+       generator's headroom.
+   * - DR17
+     - D rang beyond both rails at the least-power code (PMOS Vds 2.10 V at ff_cold) while
+       both devices were off.
+     - medium
+     - The opposite device is on before D passes its rail, at every code, by the drive's
+       timing; no clamp.
+     - pa_step's vstress_v and D's minimum and maximum at both codes, at every corner.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - SR1
+     - Rows judged on extracted layout (eff_full, pout_full, model_agree) could pass on
+       schematics in a configuration of kind models.
+     - high
+     - The drawn blocks carry their layout key in the sign-off configuration, so the
+       whole-circuit benches simulate them extracted; every figure in the records says
+       whether it is schematic or extracted.
+     - The analog configurations of the drawn blocks (DRC, LVS, extraction); pa_full,
+       pa_step and cal_xtor on the extracted blocks.
+   * - SR2
+     - VREF refitted at each corner would hide the detector's drift.
+     - medium
+     - One committed VREF - VCM per level, derived at tt without mismatch and used
+       unchanged at every corner and sample.
+     - benches/levels.inc; the det bench (row det_drift) and cal_xtor use the same values.
+   * - SR3
+     - Each EN turn-on overstressed an output device when both gates shared one buffer
+       output idling at a rail.
+     - medium
+     - Separate N and P drive outputs that idle off, and the bias path opened while EN is
+       low.
+     - pa_step vstress_v across both EN edges, row vstress_step.
