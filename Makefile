@@ -11,7 +11,7 @@ STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
 VVP      := build/cosim/dahpa_cosim.vvp
 RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
 
-.PHONY: all deps build typ cal test pytest signoff table clean
+.PHONY: all deps build typ cal test pytest signoff table crossings mismatch clean
 
 all: build
 
@@ -53,6 +53,15 @@ table: deps
 	signoff sim signoff/dahpa.toml banks --corner tt
 	$(PYTHON) scripts/c1_table.py build/signoff/dahpa.sim.banks/spec/banks/tt/run.log \
 	  --cpar 130 --cdet 230 --cbp 30.6
+
+# outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
+CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full
+CROSS_CORNERS := ff_hot_low,ss_passlow,ff_passhigh
+crossings: build
+	signoff sim crossings/dahpa.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS)
+
+mismatch: build
+	signoff sim mismatch/dahpa.toml pa_full --corner tt,ss_cold
 
 clean:
 	rm -rf build
