@@ -3,6 +3,7 @@
 #   make cal    cal_xtor at the typical corner: the -8 dBm calibration on transistors + logic
 #   make test   what CI runs: the measurement's tests, then signoff on every configuration
 #   make table  regenerate the C1 table from typical block simulations (rtl/c1_table.svh)
+#   make layout draw bank_c1 and bank_c2 in Magic (build/layout); make extract extracts them
 SHELL    := /bin/bash
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -10,8 +11,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
 VVP      := build/cosim/dahpa_cosim.vvp
 RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
+LAYOUTS  := build/layout/bank_c1.gds build/layout/bank_c2.gds
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build typ cal test pytest signoff table crossings mismatch clean
+.PHONY: all deps build typ cal test pytest signoff table crossings mismatch clean layout extract layout-png
 
 all: build
 
@@ -21,7 +24,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 
-build: deps $(VVP) $(STRESS)
+build: deps $(VVP) $(STRESS) $(LAYOUTS)
 
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
@@ -29,6 +32,23 @@ $(VVP): $(RTL)
 
 build/gen/%.stress.inc: benches/%.sp top/dahpa.spice $(wildcard cells/*.spice) meas/stress.py meas/netlist.py
 	$(PYTHON) -m meas.stress --deck $< --inst x1 --out build/gen/$*.stress
+
+# LAYOUT
+build/layout/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+layout: $(LAYOUTS)
+
+extract: layout
+	signoff extract signoff/bank_c1.toml bank_c1
+	signoff extract signoff/bank_c2.toml bank_c2
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank_c1.gds doc/img/bank_c1.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank_c2.gds doc/img/bank_c2.png
 
 typ: build
 	signoff sim signoff/dahpa.toml pa_full --corner tt
@@ -49,10 +69,10 @@ test: pytest signoff
 # C_par: the stage's drain capacitance by AC at tt (about 110 fF) plus an estimated 20 fF of
 # wiring at D; C_det: the detector's load at OUT (1.36 pF coupling in series with the
 # follower gate, plus its bottom plate); C_bp: top/dahpa.spice.
-table: deps
+table: deps layout
 	signoff sim signoff/dahpa.toml banks --corner tt
 	$(PYTHON) scripts/c1_table.py build/signoff/dahpa.sim.banks/spec/banks/tt/run.log \
-	  --cpar 130 --cdet 230 --cbp 30.6
+	  --cpar 130 --cdet 230 --cbp 30.6 --extracted
 
 # outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
 CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full

@@ -1,11 +1,6 @@
 DAHPA banks: C and ESR of bank_c1 and bank_c2 at every code, AC at 2.44 GHz
-* Each bank sits at its DC operating point: OUT at 0 V, D at VDD/2; the code pins are driven by DC sources at 0 / VDD.
-* bank_c2 (one-port, OUT to VSS): Z = 1/Y at OUT, printed as series C and ESR: c2_codeNN_ff, c2_codeNN_esr_ohm.
-* bank_c1 (two-port, D to OUT, both to VSS): from Y11 (D driven, OUT held) and Y22 (OUT driven, D held), the series arm
-* -Y21 as C and ESR (c1_codeNN_ff, c1_codeNN_esr_ohm) and the shunt capacitance it adds at D and at OUT
-* (c1_codeNN_dsh_ff, c1_codeNN_osh_ff: the off units' bottom plates, wire loads) with its conductance
-* (c1_codeNN_dsh_us, c1_codeNN_osh_us: the bias and gate resistors of the off units).
-* The figures are read by scripts/c1_table.py from this run's log.
+* bank_c2 one-port at OUT; bank_c1 two-port, its series arm from -Y21 and its shunts at D and OUT from
+* Y11 + Y21 and Y22 + Y21. scripts/c1_table.py reads the printed figures.
 
 VDD vdd 0 {vdd}
 

@@ -1,9 +1,9 @@
 DAHPA network: R' and tuning at D at 2.44 GHz with both banks, the coil and the table's C1 codes
 * D -- coil (6.4 nH + 8.2 ohm) -- VM (30 pF MIM to VSS); D -- bank_c1 -- OUT -- bank_c2 -- VSS; OUT -- 50 ohm load;
-* stand-ins: C_par at D (MIM 150 fF, the push-pull stage) and the detector's coupling cap at OUT (MIM 85 fF).
+* stand-ins: C_par at D (MIM 130 fF, the push-pull stage and its wiring) and the detector's load at OUT (MIM 230 fF).
 * D is driven by a 0.8 V AC source at DC VDD/2 (about the full-power amplitude); linear AC at the banks' DC
 * operating points. The 50 ohm load is the instrument's (ideal), the coil an ideal L and R.
-* C1 codes are rtl/c1_table.svh's entries for C_par = 150 fF (scripts/c1_table.py): C2 0 -> 28, 15 -> 9, 31 -> 2.
+* C1 codes are rtl/c1_table.svh's entries for C_par = 130 fF (scripts/c1_table.py): C2 0 -> 28, 15 -> 12, 31 -> 7.
 * Per C2 code: rp_ohm = 1/Re(Y) of all at D but the coil (R' that the stage drives), rd_ohm = Re(1/Y) of the whole
 * tank (coil loss included), phase_deg = phase of Z at D (detune), gain = |V_OUT|/|V_D|, pout_dbm at 0.8 V on D,
 * and the loss in each bank (uW, at 0.8 V on D).
@@ -16,8 +16,8 @@ LCOIL dl dr 6.4n
 RCOIL dr vm 8.2
 XCBP vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
 * stand-ins
-XCPAR d 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=6.37 l=6.37
+XCPAR d 0 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
+XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 RLOAD out 0 50
 * banks, with 0 V sources at their pins to read the power that each one takes
 V1D d d1 0
@@ -43,7 +43,7 @@ op
 let vddv = v(vdd)
 set vddv = "$&vddv"
 * each entry: 100 x C2 code + C1 code from the table
-foreach pair 0028 1509 3102
+foreach pair 0028 1512 3107
   let pv = $pair
   let c2code = floor(pv/100)
   let c1code = pv - 100*c2code

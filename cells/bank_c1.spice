@@ -1,123 +1,95 @@
-* bank_c1: binary 5-bit switched MIM bank, the series arm C1 of the tapped-capacitor network (D to OUT).
-* Ports: VDD VSS D OUT B4 B3 B2 B1 B0
-*   D    drain node of the push-pull (DC about VDD/2, swing nearly rail to rail); MIM top plates here
-*   OUT  tap node (near 0 V DC, down to -0.33 V at ff_cold); the switches' sources here
-*   B4..B0  code C1[4:0] from the logic (table of C2), 0 / VDD; Bk = 1 switches in 2^k units.
-* C1 = 0.52 pF (code 0) to 0.73 pF (code 31) at tt, LSB 6.7 fF (AC, benches/banks.sp): fixed MIM 15.9 x 15.9 um
-* (515 fF) plus 31 units of 1.7 x 1.7 um (6.84 fF at tt), each switched from its bottom plate to OUT by
-* 3.2 um of nfet per unit (Ron about 300 ohm at the lowered gate rail, Q of an on unit about 30): series ESR 1.3 ohm
-* with all units on, about 24 uW at full power (0.8 V on D). The off units leave about 40 fF from D to VSS at
-* code 0 (4 fF at code 31); the generator of the C1 table counts it with C_par.
-* Switch gates are driven from VG = 0.78 VDD, not VDD: an on switch's channel follows OUT down to -0.33 V, so its
-* gate-to-channel voltage is at most 0.78*1.98 + 0.33 = 1.87 V at ff_cold (<= 1.98 V); the gate resistor lets the gate
-* follow the channel at 2.44 GHz, so in simulation the switches stay under 1.61 V at ff_cold. VG is a res_high_po
-* divider (ratio of like resistors, so it tracks VDD at every corner; chosen over a diode drop, which leaves
-* VG near 1.1 V at ss_hot) held by a MOS cap; it feeds only the gate drivers, so it carries no static load.
-* At ss_hot (1.62 V) VG is 1.26 V.
-* Off bottom plates sit at VH = 0.42 VDD through res_high_po: they follow D by about 80%, so they stay inside
-* about 0.1 to 1.55 V (ff_cold) and neither the drain junction nor the off switch conducts; the bias path is cut when the
-* bit is on. Each B input drives only the gates of an inverter pair inside the cell.
 .subckt bank_c1 VDD VSS D OUT B4 B3 B2 B1 B0
-* VDD - 132k - VG - 216k - VH - 252k - VSS: 3 uA
-XRA VDD VG VSS sky130_fd_pr__res_high_po_0p35 l=131   $ VG = 0.78 VDD
+* GATE RAIL VG AND PLATE BIAS VH
+* An on switch's channel follows OUT down to -0.33 V, so its gate is driven from VG = 0.78 VDD, not VDD:
+* at most 0.78*1.98 + 0.33 = 1.87 V across its oxide at ff_cold. A ratio of like resistors tracks VDD at
+* every corner (a diode drop left VG near 1.1 V at ss_hot). VG feeds only the gate drivers.
+* Off bottom plates sit at VH = 0.42 VDD and follow D by about 80%, so they stay inside about 0.1 to 1.55 V
+* and neither the drain junction nor the off switch conducts.
+XRA VDD VG VSS sky130_fd_pr__res_high_po_0p35 l=131   $ 3 uA string: VG = 0.78 VDD
 XRB VG VH VSS sky130_fd_pr__res_high_po_0p35 l=215
 XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=251   $ VH = 0.42 VDD
 XMCG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VG: gate charge of all switches dips it < 50 mV
 XMCH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VH
-CwVG VG VSS 5f   $ estimated wire load
-CwVH VH VSS 5f   $ estimated wire load
-* fixed part: one MIM D to OUT
-XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-CwOUT OUT VSS 10.3f   $ estimated wire load: 2% of the fixed MIM (bottom plate on OUT)
-CwD D VSS 3f   $ estimated wire load: D trunk over the top plates
-* bit 4: 16 unit(s), bottom plates joined at BP4, switch 16 x 3.2 um
-XC4_0 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_1 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_2 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_3 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_4 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_5 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_6 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_7 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_8 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_9 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_10 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_11 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_12 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_13 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_14 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC4_15 D BP4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-CwBP4 BP4 VSS 2.19f   $ estimated wire load: 2% of the bit's MIM (bottom plate)
+* FIXED PART
+XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1   $ set on the extracted banks: the C1 table keeps 6 codes free above, 7 below
+* BIT 4
+XC4_0 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 2.1 um: the drawn bottom-plate nets couple a few fF a bit, so the MSB step needs this LSB to stay above 0.5 LSB
+XC4_1 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_2 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_3 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_4 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_5 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_6 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_7 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_8 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_9 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_10 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_11 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_12 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_13 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_14 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC4_15 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMS4 BP4 G4 OUT VSS sky130_fd_pr__nfet_01v8 w=51.2 l=0.15 nf=16 ad=7.424 as=8.352 pd=55.84 ps=62.82   $ Ron about 18.8 ohm on at VG
-XMN1_4 NB4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter: the logic sees one small gate pair
+XMN1_4 NB4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter
 XMP1_4 NB4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_4 GD4 NB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate driver from the lowered rail VG
 XMP2_4 GD4 NB4 VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ own well at VG; off while NB = VDD > VG
 XRG4 GD4 G4 VSS sky130_fd_pr__res_high_po_0p35 l=40   $ 40 kohm gate feed: the gate follows the channel at 2.44 GHz (no driver loss, steady gate-to-channel voltage)
-CwG4 G4 VSS 1f   $ estimated wire load
 XMU4 VH NB4 X4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit off: X to VH
 XMD4 X4 GD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit on: X to VSS, no current in RB
 XRB4 X4 BP4 VSS sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kohm: loss under 2 uW, bottom plate settles in 13 ns
-* bit 3: 8 unit(s), bottom plates joined at BP3, switch 8 x 3.2 um
-XC3_0 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_1 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_2 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_3 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_4 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_5 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_6 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC3_7 D BP3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-CwBP3 BP3 VSS 1.1f   $ estimated wire load: 2% of the bit's MIM (bottom plate)
+* BIT 3
+XC3_0 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_1 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_2 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_3 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_4 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_5 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_6 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC3_7 D BP3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMS3 BP3 G3 OUT VSS sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9   $ Ron about 37.5 ohm on at VG
-XMN1_3 NB3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter: the logic sees one small gate pair
+XMN1_3 NB3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter
 XMP1_3 NB3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_3 GD3 NB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate driver from the lowered rail VG
 XMP2_3 GD3 NB3 VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ own well at VG; off while NB = VDD > VG
 XRG3 GD3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40   $ 40 kohm gate feed: the gate follows the channel at 2.44 GHz (no driver loss, steady gate-to-channel voltage)
-CwG3 G3 VSS 1f   $ estimated wire load
 XMU3 VH NB3 X3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit off: X to VH
 XMD3 X3 GD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit on: X to VSS, no current in RB
 XRB3 X3 BP3 VSS sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kohm: loss under 2 uW, bottom plate settles in 7 ns
-* bit 2: 4 unit(s), bottom plates joined at BP2, switch 4 x 3.2 um
-XC2_0 D BP2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC2_1 D BP2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC2_2 D BP2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC2_3 D BP2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-CwBP2 BP2 VSS 0.548f   $ estimated wire load: 2% of the bit's MIM (bottom plate)
+* BIT 2
+XC2_0 D BP2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_1 D BP2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_2 D BP2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC2_3 D BP2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMS2 BP2 G2 OUT VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=4 ad=1.856 as=2.784 pd=13.96 ps=20.94   $ Ron about 75 ohm on at VG
-XMN1_2 NB2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter: the logic sees one small gate pair
+XMN1_2 NB2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter
 XMP1_2 NB2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_2 GD2 NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate driver from the lowered rail VG
 XMP2_2 GD2 NB2 VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ own well at VG; off while NB = VDD > VG
 XRG2 GD2 G2 VSS sky130_fd_pr__res_high_po_0p35 l=40   $ 40 kohm gate feed: the gate follows the channel at 2.44 GHz (no driver loss, steady gate-to-channel voltage)
-CwG2 G2 VSS 1f   $ estimated wire load
 XMU2 VH NB2 X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit off: X to VH
 XMD2 X2 GD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit on: X to VSS, no current in RB
 XRB2 X2 BP2 VSS sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kohm: loss under 2 uW, bottom plate settles in 3 ns
-* bit 1: 2 unit(s), bottom plates joined at BP1, switch 2 x 3.2 um
-XC1_0 D BP1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XC1_1 D BP1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-CwBP1 BP1 VSS 0.274f   $ estimated wire load: 2% of the bit's MIM (bottom plate)
+* BIT 1
+XC1_0 D BP1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC1_1 D BP1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMS1 BP1 G1 OUT VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96   $ Ron about 150 ohm on at VG
-XMN1_1 NB1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter: the logic sees one small gate pair
+XMN1_1 NB1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter
 XMP1_1 NB1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_1 GD1 NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate driver from the lowered rail VG
 XMP2_1 GD1 NB1 VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ own well at VG; off while NB = VDD > VG
 XRG1 GD1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=40   $ 40 kohm gate feed: the gate follows the channel at 2.44 GHz (no driver loss, steady gate-to-channel voltage)
-CwG1 G1 VSS 1f   $ estimated wire load
 XMU1 VH NB1 X1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit off: X to VH
 XMD1 X1 GD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit on: X to VSS, no current in RB
 XRB1 X1 BP1 VSS sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kohm: loss under 2 uW, bottom plate settles in 2 ns
-* bit 0: 1 unit(s), bottom plates joined at BP0, switch 1 x 3.2 um
-XC0_0 D BP0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-CwBP0 BP0 VSS 0.137f   $ estimated wire load: 2% of the bit's MIM (bottom plate)
+* BIT 0
+XC0_0 D BP0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 XMS0 BP0 G0 OUT VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98   $ Ron about 300 ohm on at VG
-XMN1_0 NB0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter: the logic sees one small gate pair
+XMN1_0 NB0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ input inverter
 XMP1_0 NB0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_0 GD0 NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ gate driver from the lowered rail VG
 XMP2_0 GD0 NB0 VG VG sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ own well at VG; off while NB = VDD > VG
 XRG0 GD0 G0 VSS sky130_fd_pr__res_high_po_0p35 l=40   $ 40 kohm gate feed: the gate follows the channel at 2.44 GHz (no driver loss, steady gate-to-channel voltage)
-CwG0 G0 VSS 1f   $ estimated wire load
 XMU0 VH NB0 X0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit off: X to VH
 XMD0 X0 GD0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ bit on: X to VSS, no current in RB
 XRB0 X0 BP0 VSS sky130_fd_pr__res_high_po_0p35 l=100   $ 100 kohm: loss under 2 uW, bottom plate settles in 1 ns

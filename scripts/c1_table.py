@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the C1 table of DAHPA: for each C2 code, the C1 code that tunes D to resonance at 2.44 GHz.
-
-Reads the typical-corner bank figures that benches/banks.sp prints (per code: bank_c2's series C and ESR,
-bank_c1's series C and ESR and the shunt admittance it adds at D and at OUT) from that run's log, and
-solves the exact network at 2.44 GHz:
-
-    D --+-- coil (6.4 nH + 8.2 ohm) -- VM -- C_bp (30 pF MIM) -- VSS
-        +-- C_par (push-pull stage) + bank_c1 shunt at D (C and G)
-        +-- bank_c1 series arm -- OUT --+-- 50 ohm load
-                                        +-- bank_c2 (C2 with its ESR)
-                                        +-- detector coupling cap (85 fF) + bank_c1 shunt at OUT (C and G)
-
-For each C2 code it takes the C1 code whose admittance at D (coil included) has the smallest imaginary part,
-and prints C2, C1, R' at D (1/Re of the admittance of everything at D but the coil: the resistance the
-push-pull drives, as in the specification's 500 to 3500 ohm), the phase at D and the P_OUT that a 0.8 V
-amplitude at D gives into 50 ohm. Writes rtl/c1_table.svh. Exits non-zero when the data is missing or garbled.
-
-    python3 scripts/c1_table.py build/signoff/wip_b.sim.banks/spec/banks/tt/run.log --cpar 150
-"""
+"""Writes the C1 table of DAHPA: for each C2 code, the C1 code that tunes D to resonance at 2.44 GHz."""
 import argparse
 import cmath
 import math
@@ -31,6 +13,7 @@ R_COIL = 8.2
 R_LOAD = 50.0
 V_D = 0.8             # amplitude at D for the printed P_OUT
 NCODE = 32
+HEADROOM = 2          # codes kept free at each end of the C1 bank for extraction and corners
 
 LINE = re.compile(r"^\s*(c[12]_code(\d\d)_[a-z_]+|vdd_v)\s*=\s*(\S*)\s*$")
 FIELDS = {"c2": ("ff", "esr_ohm"), "c1": ("ff", "esr_ohm", "dsh_ff", "osh_ff", "dsh_us", "osh_us")}
@@ -113,11 +96,18 @@ def solve(c2, c1, cpar, cdet, cbp):
     return rows
 
 
-def write_svh(path, rows, data, cpar_ff, cdet_ff, cbp_pf):
+def headroom(rows):
+    """Codes left above the table's highest C1 code and below its lowest."""
+    codes = [r[1] for r in rows]
+    return NCODE - 1 - max(codes), min(codes)
+
+
+def write_svh(path, rows, data, cpar_ff, cdet_ff, cbp_pf, views):
     lines = [
         "// c1_table.svh: C1 code as a function of the C2 code (DAHPA tapped-capacitor network).",
         "// GENERATED FILE, do not edit: written by scripts/c1_table.py from the typical-corner bank figures",
-        f"// of benches/banks.sp (tt, {data['vdd_v']:g} V, 27 C) and the exact network at 2.44 GHz: coil 6.4 nH + 8.2 ohm",
+        f"// of benches/banks.sp ({views} banks, tt, {data['vdd_v']:g} V, 27 C) and the exact network at 2.44 GHz:",
+        "// coil 6.4 nH + 8.2 ohm",
         f"// to C_bp {cbp_pf:g} pF, C_par at D {cpar_ff:g} fF, detector coupling {cdet_ff:g} fF at OUT, 50 ohm load.",
         f"// Regenerate: python3 scripts/c1_table.py <banks run.log> --cpar {cpar_ff:g} --cdet {cdet_ff:g} --cbp {cbp_pf:g}",
         "// Each entry: the C1 code whose admittance at D has the least imaginary part (resonance at 2.44 GHz).",
@@ -153,6 +143,7 @@ def main(argv=None):
     ap.add_argument("--cdet", type=float, default=85.0, help="detector coupling capacitance at OUT, fF")
     ap.add_argument("--cbp", type=float, default=30.0, help="VM bypass capacitance in series with the coil, pF")
     ap.add_argument("--out", default="rtl/c1_table.svh", help="SystemVerilog include to write ('-': none)")
+    ap.add_argument("--extracted", action="store_true", help="the log is from the extracted banks")
     ap.add_argument("--codes", default="benches/codes.inc", help="bench include of the end codes to write ('-': none)")
     a = ap.parse_args(argv)
     if not (0 <= a.cpar < 1000 and 0 <= a.cdet < 1000 and 1 <= a.cbp < 1e4):
@@ -176,12 +167,14 @@ def main(argv=None):
     span = rows[0][4] - rows[-1][4]
     print(f"span_db = {span:.2f}")
     print(f"worst_phase_deg = {worst:.2f}")
-    ends = [r[1] for r in rows]
-    if ends[0] in (0, NCODE - 1) or ends[-1] in (0, NCODE - 1):
-        print("c1_table: warning: the table reaches an end of the C1 bank; C_par or the bank range is off",
-              file=sys.stderr)
+    top, bottom = headroom(rows)
+    print(f"headroom_top_codes = {top}")
+    print(f"headroom_bottom_codes = {bottom}")
+    if min(top, bottom) < HEADROOM:
+        print(f"c1_table: warning: less than {HEADROOM} codes of headroom at an end of the C1 bank; "
+              "re-centre its fixed part", file=sys.stderr)
     if a.out != "-":
-        write_svh(a.out, rows, data, a.cpar, a.cdet, a.cbp)
+        write_svh(a.out, rows, data, a.cpar, a.cdet, a.cbp, "extracted" if a.extracted else "schematic")
     if a.codes != "-":
         write_codes(a.codes, rows, a.cpar, a.cdet, a.cbp)
     return 0

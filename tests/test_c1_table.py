@@ -45,3 +45,39 @@ def test_truncated_log_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("vdd_v = 1.8\n" + "".join(f"c2_code{c:02d}_ff = {500 + 100 * c}\n" for c in range(10)))
     assert c1_table.main([str(log), "--out", "-", "--codes", "-"]) == 1
+
+
+def test_headroom_known_answer():
+    rows = [(k2, k1, 0.0, 0.0, 0.0, 0.0) for k2, k1 in enumerate([29, 20, 11, 3])]
+    assert c1_table.headroom(rows) == (2, 3)
+
+
+def test_headroom_either_order():
+    rows = [(k2, k1, 0.0, 0.0, 0.0, 0.0) for k2, k1 in enumerate([3, 11, 20, 30])]
+    assert c1_table.headroom(rows) == (1, 3)
+    assert c1_table.headroom(rows[::-1]) == (1, 3)
+
+
+def banks_log(path, c1_fixed_ff):
+    lines = ["vdd_v = 1.8"]
+    for c in range(32):
+        lines += [f"c2_code{c:02d}_ff = {500 + 130 * c}", f"c2_code{c:02d}_esr_ohm = 1.0",
+                  f"c1_code{c:02d}_ff = {c1_fixed_ff + 6.7 * c}", f"c1_code{c:02d}_esr_ohm = 1.0",
+                  f"c1_code{c:02d}_dsh_ff = {40 - 1.2 * c}", f"c1_code{c:02d}_osh_ff = 10",
+                  f"c1_code{c:02d}_dsh_us = 1", f"c1_code{c:02d}_osh_us = 1"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_headroom_printed_and_moves_with_fixed_part(tmp_path, capsys):
+    figures = {}
+    for fixed in (480, 560):
+        log = tmp_path / f"run{fixed}.log"
+        banks_log(log, fixed)
+        assert c1_table.main([str(log), "--out", "-", "--codes", "-"]) == 0
+        out = capsys.readouterr().out
+        top = int(out.split("headroom_top_codes = ")[1].split()[0])
+        bottom = int(out.split("headroom_bottom_codes = ")[1].split()[0])
+        figures[fixed] = (top, bottom)
+    # a larger fixed part needs fewer switched units: the table moves down the bank
+    assert figures[560][0] > figures[480][0]
+    assert figures[560][1] < figures[480][1]

@@ -102,3 +102,33 @@ block's design bench) at the typical corner unless a corner is named.
 - **d_cosim maps a vector's first port to its top bit.** With the bench's ports listed from
   bit 0 up, the logic's reset sat on a code input and nothing ran. Fix: the cal_xtor bench
   lists both vectors from the top bit down, as the wrapper's comment says.
+
+## Bank layouts
+
+Figures are from `signoff run signoff/bank_c1.toml` and `signoff run signoff/bank_c2.toml`
+and from `signoff sim` of the bench named, on the extracted banks at tt unless a corner is
+named.
+
+- **Open resistor ends.** Magic's generated snake resistors have no metal1 at their ends, so
+  LVS saw them open. Fix: straight segments joined by metal1.
+- **Resistor lengths rounded.** Magic rounds a segment down to whole microns (227 um came out
+  as 220 um in LVS). Fix: whole-micron segments that add up to the schematic length.
+- **Generated cell refused.** A second generated cell with the same parameters at the same
+  place is refused. Fix: each instance is placed at its own spot, then moved.
+- **via4 on the MIM contact.** Magic does not stack via4 there, which gave DRC errors. Fix: via4
+  on a small metal4 tab above each plate.
+- **Floating dummies.** Dummy MIMs with shorted plates left a floating node, and ngspice a
+  singular matrix. Fix: dummies tied to VSS.
+- **Metal1 spacing in the shared channel.** Drops from the two device rows collided. Fix: a
+  separate channel for the switch gates.
+- **MSB step too small at ff_cold.** Coupling between bit nets (up to 21 fF between bits 3 and
+  4 along the risers) brought bank_c1's MSB step to 0.39 LSB. Fix: VSS shield lines between
+  risers and between bit tracks, and a larger unit (1.7 to 2.1 um): 0.537 LSB.
+- **Bench read the wrong quantity.** The first C1 bench took the current at D over the voltage
+  across the bank; the off units' current to ground made that non-monotonic for a correct
+  bank. Fix: OUT held at AC ground and the series arm read, as the table generator takes it.
+- **Table at the end of its bank.** The first table on the extracted banks sat at C1 code 0.
+  Fix: bank_c1 re-centred (fixed MIM 16.3 to 12.1 um, unit 2.1 um); the generator prints the
+  headroom at both ends.
+- **A schematic-only neighbour in an analog configuration.** The detector in the bank benches
+  failed the row there. Fix: a kit MIM stands in for the detector's input.
