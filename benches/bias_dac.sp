@@ -1,9 +1,4 @@
 bias_dac bench: both DACs at their default codes into the pa_stage they bias
-* N DAC (HI = VDD, LO = VSS) drives VBN, P DAC (HI = VSS, LO = VDD) drives VBP of a
-* pa_stage with EN high and IN held at VDD/2 through 50 ohm (the gates then sit at VBN and
-* VBP exactly). Operating point: each stage device's Vgs - VT at the default code (VT is
-* the model's, at the stage device's own operating point, D at VDD/2), each DAC's supply
-* current, and both ends of each DAC's span (codes 0 and 15) as Vgs - VT.
 .include benches/levels.inc
 .param ncode={nb_default} pcode={pb_default}
 
@@ -14,7 +9,7 @@ vin ins 0 {vdd/2}
 rin ins in 50
 ven ens 0 {vdd}
 ren ens en 50
-* D held at VDD/2 through the coil's series resistance, as VM holds it
+* D at VDD/2 through the coil's series resistance, as VM holds it
 vd ds 0 {vdd/2}
 rd ds d 8.2
 
@@ -29,7 +24,7 @@ vpb0 pb0 0 {vdd*(pcode-2*floor(pcode/2))}
 
 xdn vddn 0 vddn 0 nb3 nb2 nb1 nb0 vbn bias_dac
 xdp vddp 0 0 vddp pb3 pb2 pb1 pb0 vbp bias_dac
-xs vdd 0 in en vbn vbp d pa_stage
+xs vdd 0 in in en vbn vbp d pa_stage
 
 .control
 set num_threads=1

@@ -1,14 +1,4 @@
 cal_xtor: the whole DAHPA on transistors with its logic, -8 dBm start-up calibration
-* Whole analog IP (top/dahpa.spice) and pa_ctrl (rtl/, compiled by Icarus, co-simulated
-* through d_cosim). Supplies ramp from zero over 100 ns; reset is released at 150 ns and
-* the -8 dBm calibration asked at 200 ns, with VREF = VCM + the committed -8 dBm reference
-* (the same at every corner and sample). After the search the logic holds the result
-* (tx_level = -8 dBm); meas/post.py cal_xtor measures P_OUT over 40 cycles from 200 ns
-* after cal_done, and the envelope's drift over the 60 ns before the first decision.
-* Bridges stand only where kit logic cells would: every bank and gate input is a
-* transistor driver inside an analog cell. Input bridges switch at VDD/2 with no
-* undefined band (an unknown between two thresholds makes every clock rise two posedges
-* in the logic); 50 ps delays and edges.
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
@@ -16,6 +6,7 @@ cal_xtor: the whole DAHPA on transistors with its logic, -8 dBm start-up calibra
 .param f0=2.44G tlo={1/f0} tclk=20n
 VDD vdd 0 PWL(0 0 20n {vdd})
 VDDPA vddpa 0 PWL(0 0 20n {vdd})
+VDDLO vddlo 0 PWL(0 0 20n {vdd})
 VLO lo_s 0 PULSE(0 {vdd} 0 40p 40p {tlo/2-40p} {tlo})
 RLO lo_s lo 50
 
@@ -61,7 +52,7 @@ aout [d_done d_cclk d_drst d_den d_en d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
 +    [cal_done cmp_clk det_rst det_en en c1_4 c1_3 c1_2 c1_1 c1_0
 +     c2_4 c2_3 c2_2 c2_1 c2_0] dbr
 
-x1 vdd vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
+x1 vdd vddlo vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
 + c2_4 c2_3 c2_2 c2_1 c2_0 c1_4 c1_3 c1_2 c1_1 c1_0
 + out vcm vref det_en det_rst cmp_clk cmp dahpa
 RL out 0 50

@@ -1,10 +1,4 @@
 pa_full: the whole analog DAHPA at the full-power code, 2.44 GHz
-* Whole analog IP (top/dahpa.spice) at C2 = 0 (full power) and C1 = table(0), bias DACs at
-* their default codes, EN high from the start. LO from the bench through 50 ohm with 40 ps
-* edges; codes and enables from sources with 50 ps edges through 100 ohm; 50 ohm load at
-* OUT. Settles 200 ns (5x the longest time constant), then two successive 40-cycle
-* windows; meas/post.py pa_full prints P_OUT, efficiency, supply powers and harmonics of
-* the second window and drift_db, the first window's P_OUT less the second's.
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
@@ -12,6 +6,7 @@ pa_full: the whole analog DAHPA at the full-power code, 2.44 GHz
 .param f0=2.44G tlo={1/f0}
 VDD vdd 0 {vdd}
 VDDPA vddpa 0 {vdd}
+VDDLO vddlo 0 {vdd}
 VLO lo_s 0 PULSE(0 {vdd} 0 40p 40p {tlo/2-40p} {tlo})
 RLO lo_s lo 50
 
@@ -46,19 +41,19 @@ VDEN det_en 0 {vdd}
 VDRST det_rst 0 0
 VCCLK cmp_clk 0 0
 
-x1 vdd vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
+x1 vdd vddlo vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
 + c2_4 c2_3 c2_2 c2_1 c2_0 c1_4 c1_3 c1_2 c1_1 c1_0
 + out vcm vref det_en det_rst cmp_clk cmp dahpa
 RL out 0 50
 
-.save v(out) i(vddpa) i(vdd) v(x1.d)
+.save v(out) i(vddpa) i(vdd) i(vddlo) v(x1.d) v(x1.vm)
 .include build/gen/pa_full.stress.inc
 .control
 set num_threads=1
 set filetype=binary
-* 200 ns settle, then 80 cycles (two 40-cycle windows); data kept from 195 ns
+* 200 ns settle, two 40-cycle windows
 tran 4p 234n 195n 8p
-write pa_full.raw v(out) i(vddpa) i(vdd) v(x1.d)
+write pa_full.raw v(out) i(vddpa) i(vdd) i(vddlo) v(x1.d) v(x1.vm)
 meas tran d_max_v max v(x1.d) from=200n to=233n
 meas tran d_min_v min v(x1.d) from=200n to=233n
 .endc
@@ -66,5 +61,8 @@ meas tran d_min_v min v(x1.d) from=200n to=233n
 .control
 echo "vstress_v = $&vstress"
 echo "vstress_device = $&vstress_k"
+echo "vstress_pair = $&vstress_pair"
+echo "vstress_ns = $&vstress_ns"
+echo "vstress at: $vstress_dev V$vstress_terms"
 .endc
 .end

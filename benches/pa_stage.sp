@@ -1,12 +1,4 @@
 pa_stage bench: lo_buf + pa_stage + both bias_dacs into the full-power network
-* LO from 50 ohm with 50 ps edges; EN through 50 ohm. The network is the full-power
-* point of the exact solution (C1 0.68 pF, C2 1.02 pF, MIMs) with the coil model
-* (6.4 nH + 8.2 ohm), a 30 pF MIM at VM, the VM divider and the 50 ohm load.
-* Separate supplies: stage (VDDPA), lo_buf, DACs + divider.
-* Default codes N 9, P 10. Figures: the fundamental at OUT into 50 ohm over a 40-cycle window after 200 ns,
-* the stage's supply power over the same window, their ratio, the other supplies,
-* D's extremes, IN's extremes (lo_buf rail to rail), and the worst |Vgs|, |Vgd|, |Vds| of every pa_stage device over the
-* whole run (EN edge included). A second 40-cycle window gives the drift.
 .include benches/levels.inc
 .param flo=2.44e9 tlo={1/flo} ncode={nb_default} pcode={pb_default}
 
@@ -14,10 +6,9 @@ vpa vdda 0 {vdd}
 vbuf vddb 0 {vdd}
 vdac vddd 0 {vdd}
 
-* LO: bench source through 50 ohm, 50 ps edges
+* LO through 50 ohm
 vlo los 0 PULSE(0 {vdd} 0 50p 50p {0.5*tlo-50p} {tlo})
 rlo los lo 50
-* EN: logic edge through 50 ohm
 ven ens 0 PWL(0 0 2n 0 2.05n {vdd})
 ren ens en 50
 
@@ -39,10 +30,10 @@ rpb2 pb2s pb2 1k
 rpb1 pb1s pb1 1k
 rpb0 pb0s pb0 1k
 
-xbuf vddb 0 lo en in lo_buf
+xbuf vddb 0 lo en inn inp lo_buf
 xdn vddd 0 vddd 0 nb3 nb2 nb1 nb0 vbn bias_dac
 xdp vddd 0 0 vddd pb3 pb2 pb1 pb0 vbp bias_dac
-xs vdda 0 in en vbn vbp d pa_stage
+xs vdda 0 inn inp en vbn vbp d pa_stage
 
 * coil model (outside the drawn core) and the VM bypass
 lcoil d dl 6.4n
@@ -59,9 +50,9 @@ rload out 0 50
 
 .control
 set num_threads=1
-save v(out) v(d) v(vm) v(in) v(en) v(vdda) v(xs.gn) v(xs.gp) v(xs.enb) v(vbn) v(vbp) i(vpa) i(vbuf) i(vdac)
+save v(out) v(d) v(vm) v(inn) v(inp) v(en) v(vdda) v(xs.gn) v(xs.gp) v(xs.enb) v(vbn) v(vbp) i(vpa) i(vbuf) i(vdac)
 tran 2p 233.2n 0 10p
-linearize v(in) v(vbn) v(vbp) v(out) v(d) v(vm) v(xs.gn) v(xs.gp) v(xs.enb) v(en) v(vdda) i(vpa) i(vbuf) i(vdac)
+linearize v(inn) v(inp) v(vbn) v(vbp) v(out) v(d) v(vm) v(xs.gn) v(xs.gp) v(xs.enb) v(en) v(vdda) i(vpa) i(vbuf) i(vdac)
 let dt = 2p
 let tlo = 1/2.44e9
 let n40 = floor(40*tlo/dt + 0.5)
@@ -151,8 +142,10 @@ while ia + nw < a2
   end
   let ia = ia + nw
 end
-let in_lo_v = vecmin(v(in)[a2,nend-1])
-let in_hi_v = vecmax(v(in)[a2,nend-1])
+let inn_lo_v = vecmin(v(inn)[a2,nend-1])
+let inn_hi_v = vecmax(v(inn)[a2,nend-1])
+let inp_lo_v = vecmin(v(inp)[a2,nend-1])
+let inp_hi_v = vecmax(v(inp)[a2,nend-1])
 let vbn_v = mean(v(vbn)[a2,nend-1])
 let vbp_v = mean(v(vbp)[a2,nend-1])
 echo "pout_dbm = $&pout_dbm"
@@ -166,8 +159,10 @@ echo "drift_db = $&drift_db"
 echo "d_min_v = $&d_min_v"
 echo "d_top_v = $&d_top_v"
 echo "vm_v = $&vm_v"
-echo "in_lo_v = $&in_lo_v"
-echo "in_hi_v = $&in_hi_v"
+echo "inn_lo_v = $&inn_lo_v"
+echo "inn_hi_v = $&inn_hi_v"
+echo "inp_lo_v = $&inp_lo_v"
+echo "inp_hi_v = $&inp_hi_v"
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "en_settle_ns = $&en_settle_ns"

@@ -1,24 +1,20 @@
 pa_step: DAHPA envelope after EN and code steps, 2.44 GHz
-* Whole analog IP (top/dahpa.spice). EN rises at 50 ns with the full-power code; at
-* 300 ns the code steps 0 -> 31 (least power), at 520 ns back 31 -> 0; the run ends at
-* 740 ns: EN's turn-on is given 250 ns and each code is held 220 ns (>= 200 ns). C1 follows the table in the same edge.
-* LO through 50 ohm with 40 ps edges; pins from sources with 50 ps edges through 100 ohm.
-* meas/post.py pa_step prints the span, the settling error from 50 ns after each step on,
-* and the EN turn-on time to 1 dB; the stress snippet prints the worst device voltage
-* over the whole run (EN and code edges included).
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
 
 .param f0=2.44G tlo={1/f0} te=50p
-.param t_en=50n t_up=300n t_dn=520n
+* schedule, the same in meas/post.py: EN on, up-step, EN low for 100 ns, EN on at C2 = 31,
+* down-step
+.param t_en=20n t_up=220n t_off=420n t_en2=520n t_dn=720n
 VDD vdd 0 {vdd}
 VDDPA vddpa 0 {vdd}
+VDDLO vddlo 0 {vdd}
 VLO lo_s 0 PULSE(0 {vdd} 0 40p 40p {tlo/2-40p} {tlo})
 RLO lo_s lo 50
 
 .func bit(c, b) {floor(c/pow(2,b)) - 2*floor(c/pow(2,b+1))}
-VEN en_s 0 PWL(0 0 {t_en} 0 {t_en+te} {vdd})
+VEN en_s 0 PWL(0 0 {t_en} 0 {t_en+te} {vdd} {t_off} {vdd} {t_off+te} 0 {t_en2} 0 {t_en2+te} {vdd})
 REN en_s en 100
 VNB3 nb3 0 {vdd*bit(nb_default,3)}
 VNB2 nb2 0 {vdd*bit(nb_default,2)}
@@ -59,22 +55,25 @@ VDEN det_en 0 {vdd}
 VDRST det_rst 0 0
 VCCLK cmp_clk 0 0
 
-x1 vdd vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
+x1 vdd vddlo vddpa 0 lo en nb3 nb2 nb1 nb0 pb3 pb2 pb1 pb0
 + c2_4 c2_3 c2_2 c2_1 c2_0 c1_4 c1_3 c1_2 c1_1 c1_0
 + out vcm vref det_en det_rst cmp_clk cmp dahpa
 RL out 0 50
 
-.save v(out)
+.save v(out) v(x1.d) v(x1.vm)
 .include build/gen/pa_step.stress.inc
 .control
 set num_threads=1
 set filetype=binary
-tran 4p 740n 0 8p
-write pa_step.raw v(out)
+tran 4p 920n 0 8p
+write pa_step.raw v(out) v(x1.d) v(x1.vm)
 .endc
 .include build/gen/pa_step.stress.ctl
 .control
 echo "vstress_v = $&vstress"
 echo "vstress_device = $&vstress_k"
+echo "vstress_pair = $&vstress_pair"
+echo "vstress_ns = $&vstress_ns"
+echo "vstress at: $vstress_dev V$vstress_terms"
 .endc
 .end

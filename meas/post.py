@@ -1,10 +1,7 @@
 """Figures of the DAHPA benches, from the raw file that each bench writes.
 
-Run by signoff after each run of a deck (post = "python3 -m meas.post BENCH"), in the
-project's root, with SIGNOFF_DIR the run's folder. Prints "name = number" lines. Any
-missing or unreadable data is an error (exit 1), never a figure.
-
-The times below are the benches' own schedules (benches/*.sp): change them together.
+Any missing or unreadable data is an error (exit 1), never a figure. The times below are
+the benches' own schedules: change them together.
 """
 from __future__ import annotations
 
@@ -14,7 +11,7 @@ import sys
 
 import numpy as np
 
-from meas.pa_meas import MeasError, dbm, envelope, mean_power, pa_figures, read_raw
+from meas.pa_meas import MeasError, dbm, envelope, mean_power, pa_figures, read_raw, window
 
 F0 = 2.44e9
 R_LOAD = 50.0
@@ -28,7 +25,8 @@ def out(name: str, value: float) -> None:
 
 
 def pa_full(run: str) -> None:
-    d = read_raw(os.path.join(run, "pa_full.raw"), ["v(out)", "i(vddpa)", "i(vdd)"])
+    d = read_raw(os.path.join(run, "pa_full.raw"),
+                 ["v(out)", "i(vddpa)", "i(vdd)", "i(vddlo)", "v(x1.vm)"])
     t = d["time"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
@@ -40,19 +38,25 @@ def pa_full(run: str) -> None:
     vs = np.full_like(t, vdd)
     p_stage = mean_power(t, vs, d["i(vddpa)"], t2, F0, CYCLES)
     p_core = mean_power(t, vs, d["i(vdd)"], t2, F0, CYCLES)
+    p_buf = mean_power(t, vs, d["i(vddlo)"], t2, F0, CYCLES)
+    p_total = p_stage + p_core + p_buf
     pout_w = 10 ** (f2.pout_dbm / 10) * 1e-3
     out("pout_dbm", f2.pout_dbm)
     out("pstage_mw", p_stage * 1e3)
+    out("pbuf_mw", p_buf * 1e3)
     out("pcore_mw", p_core * 1e3)
-    out("ptotal_mw", (p_stage + p_core) * 1e3)
+    out("ptotal_mw", p_total * 1e3)
     out("eff_pct", 100 * pout_w / p_stage)
+    out("eff_total_pct", 100 * pout_w / p_total)
+    out("vm_v", float(np.mean(window(t, d["v(x1.vm)"], t2, F0, CYCLES))))
     out("h2_dbc", f2.h2_dbc)
     out("h3_dbc", f2.h3_dbc)
     out("drift_db", abs(f1.pout_dbm - f2.pout_dbm))
 
 
-# pa_step schedule: EN rises at T_EN; code 0 -> 31 at T_UP; 31 -> 0 at T_DN; ends at T_END.
-T_EN, T_UP, T_DN, T_END = 50e-9, 300e-9, 520e-9, 740e-9
+# pa_step schedule: EN rises at T_EN; code 0 -> 31 at T_UP; EN low from T_OFF to T_EN2;
+# code 31 -> 0 at T_DN; the run ends at T_END
+T_EN, T_UP, T_OFF, T_EN2, T_DN, T_END = 20e-9, 220e-9, 420e-9, 520e-9, 720e-9, 920e-9
 SETTLE_AT = 50e-9     # the settling row looks from 50 ns after a step on
 FINAL = 20            # cycles before the next event that give the settled level
 
@@ -68,14 +72,37 @@ def _settled(tk, ak, t_next):
     return float(np.mean(last))
 
 
+def _en_settle(tk, err_db, t_on, t_next, a_final):
+    """Time from an EN rise to the end of the last cycle more than 1 dB from a_final."""
+    sel = (tk - HALF >= t_on) & (tk + HALF <= t_next)
+    if not sel.any():
+        raise MeasError("no whole cycle after the EN rise")
+    off = np.abs(err_db[sel] - 20 * math.log10(a_final)) > 1.0
+    return (tk[sel][np.nonzero(off)[0][-1]] + HALF - t_on) if off.any() else 0.0
+
+
+def _extremes(t, v, spans):
+    sel = np.zeros_like(t, dtype=bool)
+    for a, b in spans:
+        sel |= (t >= a) & (t <= b)
+    if not sel.any():
+        raise MeasError("no samples in the span")
+    return float(np.min(v[sel])), float(np.max(v[sel]))
+
+
 def pa_step(run: str) -> None:
-    d = read_raw(os.path.join(run, "pa_step.raw"), ["v(out)"])
+    d = read_raw(os.path.join(run, "pa_step.raw"), ["v(out)", "v(x1.d)", "v(x1.vm)"])
     t, v = d["time"], d["v(out)"]
+    if t[-1] < T_END * (1 - 1e-6):
+        raise MeasError("the run ends before the schedule")
     tk, ak = envelope(t, v, F0, T_EN, T_END - 1e-12)
-    if np.any(ak <= 0):
+    on = ((tk - HALF >= T_EN) & (tk + HALF <= T_OFF)) | (tk - HALF >= T_EN2)
+    if np.any(ak[on] <= 0):
         raise MeasError("zero envelope")
+    ak = np.where(ak > 0, ak, np.nan)
     a_on = _settled(tk, ak, T_UP)
-    a_least = _settled(tk, ak, T_DN)
+    a_least = _settled(tk, ak, T_OFF)
+    a_least2 = _settled(tk, ak, T_DN)
     a_back = _settled(tk, ak, T_END)
     err_db = 20 * np.log10(ak)
 
@@ -84,16 +111,23 @@ def pa_step(run: str) -> None:
         sel = (tk - HALF >= t_step + SETTLE_AT) & (tk + HALF <= t_next)
         return float(np.max(np.abs(err_db[sel] - 20 * math.log10(a_final))))
 
-    settle = max(worst(T_UP, T_DN, a_least), worst(T_DN, T_END, a_back))
-    # EN turn-on: the last cycle still more than 1 dB from the settled level
-    sel = (tk - HALF >= T_EN) & (tk + HALF <= T_UP)
-    off = np.abs(err_db[sel] - 20 * math.log10(a_on)) > 1.0
-    en_settle = (tk[sel][np.nonzero(off)[0][-1]] + HALF - T_EN) if off.any() else 0.0
+    settle = max(worst(T_UP, T_OFF, a_least), worst(T_DN, T_END, a_back))
+    d_full = _extremes(t, d["v(x1.d)"], [(T_EN, T_UP), (T_DN, T_END)])
+    d_least = _extremes(t, d["v(x1.d)"], [(T_UP, T_OFF), (T_EN2, T_DN)])
+    vm = d["v(x1.vm)"]
+    vm_final = float(np.mean(window(t, vm, T_END - CYCLES / F0, F0, CYCLES)))
+    vm_lo, vm_hi = _extremes(t, vm, [(T_EN, T_END)])
     out("span_db", 20 * math.log10(a_back / a_least))
     out("pout_full_dbm", dbm(a_back ** 2 / (2 * R_LOAD)))
     out("pout_least_dbm", dbm(a_least ** 2 / (2 * R_LOAD)))
     out("settle_err_db", settle)
-    out("en_settle_ns", en_settle * 1e9)
+    out("en_settle_ns", _en_settle(tk, err_db, T_EN, T_UP, a_on) * 1e9)
+    out("en2_settle_ns", _en_settle(tk, err_db, T_EN2, T_DN, a_least2) * 1e9)
+    out("d_min_full_v", d_full[0])
+    out("d_max_full_v", d_full[1])
+    out("d_min_least_v", d_least[0])
+    out("d_max_least_v", d_least[1])
+    out("vm_exc_mv", 1e3 * max(vm_hi - vm_final, vm_final - vm_lo))
 
 
 def cal_xtor(run: str) -> None:

@@ -3,7 +3,9 @@
 The worst |Vgs|, |Vgd| and |Vds| over every MOS device of the named leaf cells under the
 bench's instance of the top level, over the bench's saved time span. The snippet saves
 those nodes, and in its .control part keeps the running maximum in the vector `vstress`
-(volts), which the bench prints as vstress_v. Usage:
+(volts) with the device's index `vstress_k`, the pair `vstress_pair` (0 gs, 1 gd, 2 ds)
+and the time `vstress_ns` of its last sample at that value; the variables vstress_dev
+and vstress_terms name the device and the pair. Usage:
 
     python3 -m meas.stress --deck benches/pa_full.sp --inst x1 --out build/gen/pa_full.stress
 
@@ -46,20 +48,34 @@ def saves(devices) -> str:
     return "\n".join(out) + "\n"
 
 
+PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
+
+
 def snippet(devices) -> str:
     out = list(HEAD)
     out.append(".control")
     out.append("let vstress = 0")
+    out.append("let vstress_k = -1")
+    out.append("let vstress_pair = -1")
+    out.append("let vstress_ns = -1")
+    out.append("set vstress_dev = none")
+    out.append("set vstress_terms = none")
     for k, d in enumerate(devices):
         v = {t: ("0" if n == "0" else f"v({n})") for t, n in (("d", d.d), ("g", d.g), ("s", d.s))}
-        for a, b in (("g", "s"), ("g", "d"), ("d", "s")):
-            out.append(f"let vs = vecmax(abs({v[a]}-{v[b]}))")
+        for p, (a, b) in enumerate(PAIRS):
+            diff = f"abs({v[a]}-{v[b]})"
+            out.append(f"let vs = vecmax({diff})")
             out.append("if vs > vstress")
             out.append("  let vstress = vs")
             out.append(f"  let vstress_k = {k}")
+            out.append(f"  let vstress_pair = {p}")
+            # the last sample that reaches the maximum
+            out.append(f"  let vstress_ns = 1e9*vecmax(time*({diff} ge vs))")
+            out.append(f"  set vstress_dev = {d.path}")
+            out.append(f"  set vstress_terms = {a}{b}")
             out.append("end")
     out.append(".endc")
-    out.append("* device index k of vstress_k:")
+    out.append("* device index k of vstress_k (pair 0 gs, 1 gd, 2 ds):")
     for k, d in enumerate(devices):
         out.append(f"*   {k} {d.path} ({d.cell})")
     return "\n".join(out) + "\n"

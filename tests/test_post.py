@@ -1,4 +1,4 @@
-"""Known-answer tests of the pa_step and cal_xtor figures (meas/post.py)."""
+"""Known-answer tests of the pa_full, pa_step and cal_xtor figures (meas/post.py)."""
 import math
 import re
 import shutil
@@ -39,8 +39,51 @@ def test_pa_step_known_answers(tmp_path, capsys, eu, ed):
     # 50 ns after a step the envelope is halfway back: error 20 log10((e + 1) / 2)
     want = max(abs(20 * math.log10((eu + 1) / 2)), abs(20 * math.log10((ed + 1) / 2)))
     assert f["settle_err_db"] == pytest.approx(want, abs=0.05)
-    # EN: the linear ramp from 50 ns reaches 1 dB below 0.3 V at 50 + 89.1 ns
+    # EN: the ramp from 20 ns reaches 1 dB below 0.3 V at 20 + 89.1 ns; the second, from
+    # 520 ns, reaches 1 dB below 0.1 V at 520 + 44.6 ns
     assert f["en_settle_ns"] == pytest.approx(89.1, abs=1.0)
+    assert f["en2_settle_ns"] == pytest.approx(44.6, abs=1.0)
+    # D's extremes at each code; the spike before EN is not counted
+    assert f["d_min_full_v"] == pytest.approx(-0.05, abs=1e-3)
+    assert f["d_max_full_v"] == pytest.approx(1.9, abs=1e-3)
+    assert f["d_min_least_v"] == pytest.approx(-0.12, abs=1e-3)
+    assert f["d_max_least_v"] == pytest.approx(2.07, abs=1e-3)
+    assert f["vm_exc_mv"] == pytest.approx(100, abs=1)
+
+
+def test_pa_full_known_answers(tmp_path, capsys, monkeypatch):
+    # unequal supplies (stage 1.8, core 0.9, buffer 3.6 mW), so a swapped pair shows
+    simulate(tmp_path, "full.sp", {"a1": 0.3, "a2": 0.31623})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.pa_full(str(tmp_path))
+    f = figures(capsys)
+    assert f["pout_dbm"] == pytest.approx(0.0, abs=0.05)
+    assert f["pstage_mw"] == pytest.approx(1.8, rel=0.01)
+    assert f["pcore_mw"] == pytest.approx(0.9, rel=0.01)
+    assert f["pbuf_mw"] == pytest.approx(3.6, rel=0.01)
+    assert f["ptotal_mw"] == pytest.approx(6.3, rel=0.01)
+    assert f["eff_pct"] == pytest.approx(100 / 1.8, rel=0.02)
+    assert f["eff_total_pct"] == pytest.approx(100 / 6.3, rel=0.02)
+    assert f["vm_v"] == pytest.approx(0.85, abs=1e-3)
+    assert f["drift_db"] == pytest.approx(20 * math.log10(0.31623 / 0.3), abs=0.02)
+
+
+def test_pa_full_drift_either_way(tmp_path, capsys, monkeypatch):
+    # a falling level reads the same drift as a rising one
+    simulate(tmp_path, "full.sp", {"a1": 0.31623, "a2": 0.3})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.pa_full(str(tmp_path))
+    assert figures(capsys)["drift_db"] == pytest.approx(20 * math.log10(0.31623 / 0.3), abs=0.02)
+
+
+def test_pa_full_missing_buffer_supply_fails(tmp_path, monkeypatch):
+    simulate(tmp_path, "full.sp", {"a1": 0.3, "a2": 0.31623})
+    deck = (tmp_path / "full.sp").read_text().replace(" i(vddlo)", "")
+    (tmp_path / "full.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "full.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasError):
+        post.pa_full(str(tmp_path))
 
 
 @pytest.mark.parametrize("bits,code", [((1, 0, 1, 1, 1), 23), ((1, 1, 1, 0, 1), 29)])

@@ -1,9 +1,14 @@
-"""Known-answer tests of the MOS flattening behind the stress figure (meas/netlist.py)."""
+"""Known-answer tests of the stress figure: MOS flattening (meas/netlist.py) and the
+snippet that names the worst device, pair and time (meas/stress.py)."""
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from meas.netlist import NetlistError, mos_under
+from meas.stress import saves, snippet
 
 CASE = Path(__file__).parent / "cases" / "stress_cells.spice"
 
@@ -34,3 +39,38 @@ def test_wrong_port_count_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         mos_under([tmp_path / "none.spice"], "topcell", "x1", ["vdd", "0", "lo", "out"], ["leafcell"])
+
+
+def run_snippet(tmp_path, vpk, tpk):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    devs = mos_under([CASE], "topcell", "x1", ["vdd", "0", "in", "out"], ["leafcell"])
+    (tmp_path / "snippet.inc").write_text(saves(devs))
+    (tmp_path / "snippet.ctl").write_text(snippet(devs))
+    shutil.copy(CASE, tmp_path / CASE.name)
+    deck = (CASE.parent / "stress_bench.sp").read_text()
+    deck = re.sub(r"^\.param .*$", f".param vpk={vpk} tpk={tpk}", deck, count=1, flags=re.M)
+    (tmp_path / "bench.sp").write_text(deck)
+    res = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, check=True,
+                         capture_output=True, text=True, timeout=120)
+    figs = dict(re.findall(r"^(vstress\w*) = (\S+)$", res.stdout, re.M))
+    where = re.search(r"^vstress at: (\S+) V(\w+)$", res.stdout, re.M)
+    return figs, where.groups() if where else None
+
+
+def test_snippet_names_worst_device_pair_and_time(tmp_path):
+    # IN up to 3.0 V at 5 ns: the NMOS of the inner inverter sees Vgs = 3.0 V (its Vgd is
+    # 3.0 - 0.9 V); every other pair is smaller
+    figs, where = run_snippet(tmp_path, 3.0, "5n")
+    assert float(figs["vstress_v"]) == pytest.approx(3.0, abs=0.01)
+    assert where == ("x1.xa.x1.xmn", "gs")
+    assert float(figs["vstress_ns"]) == pytest.approx(5.0, abs=0.02)
+
+
+def test_snippet_other_polarity(tmp_path):
+    # IN down to -2.5 V at 7 ns: now the PMOS's Vgs (-2.5 - 1.8 V) is the worst
+    figs, where = run_snippet(tmp_path, -2.5, "7n")
+    assert float(figs["vstress_v"]) == pytest.approx(4.3, abs=0.01)
+    assert where == ("x1.xa.x1.xmp", "gs")
+    assert float(figs["vstress_pair"]) == 0
+    assert float(figs["vstress_ns"]) == pytest.approx(7.0, abs=0.02)
