@@ -81,7 +81,7 @@ crossings: build
 	signoff sim crossings/dahpa.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS)
 
 mismatch: build
-	signoff sim mismatch/dahpa.toml pa_full --corner tt,ss_cold
+	signoff sim mismatch/dahpa.toml pa_full --corner tt,ss_hot
 
 clean:
 	rm -rf build

@@ -172,3 +172,80 @@ Cases of the second review
      - Separate N and P drive outputs that idle off, and the bias path opened while EN is
        low.
      - pa_step vstress_v across both EN edges, row vstress_step.
+
+Where each finding stands
+-------------------------
+
+The figures are from `signoff run signoff/dahpa.toml` inside `.ci/run` on a clean clone of
+commit 1cb67b0. bank_c1 and bank_c2 were simulated extracted, every other block as a
+schematic with estimated wire loads; "every corner" means tt, ss_hot, ss_cold and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - Status
+   * - DR1
+     - Met on the banks extracted at every corner: efficiency 24.9 / 21.8 / 27.3 / 23.2%,
+       P_OUT -2.33 / -4.03 / -3.29 / -1.63 dBm, stage 2.34 / 1.81 / 1.72 / 2.96 mW at tt /
+       ss_hot / ss_cold / ff_cold. The stage itself is drawn but not merged, so the rows are
+       not yet judged on the extracted core.
+   * - DR2
+     - Met: N -0.004 / +0.008 / -0.029 / -0.012 V and P +0.005 / -0.022 / -0.085 / +0.066 V,
+       one default code (N 8, P 9).
+   * - DR3
+     - Drift met at every corner (-0.11 dB ss_hot, -0.27 dB ss_cold, +0.17 dB ff_cold).
+       Offset under mismatch met at three corners and missed at ff_cold (0.313 dB at the worst
+       of six samples, against the committed tt reference, so it carries that corner's drift).
+   * - DR4
+     - Met: acquisition to 0.5 mV in 48 / 57 / 56 / 39 ns, within the 80 ns of M = 4 cycles;
+       ripple 1.2 to 1.6 mV; first_strobe_err_db at most 0.24 dB.
+   * - DR5
+     - Met at every corner: the -8 dBm search ends 0.93 / 0.79 / 0.59 / 0.47 dB from
+       target (codes 11, 7, 9, 15), every result above the target. The envelope still rises
+       for about 100 ns after a code step (settle_err_db up to 0.86 dB at ss_cold), and with
+       K = 1 cycle the search reads it while it rises, which biases the result high.
+   * - DR6
+     - Met: EN turn-on to 1 dB within 0.8 to 2.5 ns at every corner, at both EN edges.
+   * - DR7
+     - The push-pull is held inside 1.98 V by the cascodes, but both stress rows miss at
+       ff_cold in bank devices: vstress_full 1.9865 V (bank_c1 input inverter), vstress_step
+       2.236 V at ff_cold and 2.065 V at tt (bank_c2 bit-2 input inverter at the 31 -> 0 step).
+   * - DR8
+     - Open: the model is not built.
+   * - DR9
+     - Met: drift_db 0.0004 / 0.0012 / 0.0024 / 0.0001 dB.
+   * - DR10
+     - Met: lo_buf rail to rail at every corner (swing 100% of VDD), duty 46.9 to 51.5%;
+       P_OUT at ss_cold -3.29 dBm (was -10.4), VM 0.86 to 1.07 V.
+   * - DR11
+     - Closed by this file.
+   * - DR12
+     - Met: input-referred noise 129 / 142 / 119 / 123 uV (.noise estimate), against 167 uV,
+       a third of the 0.5 mV that the last -8 dBm decisions ask for.
+   * - DR13
+     - Printed: the buffer draws 4.1 mW at tt (3.2 to 5.0 mW over the corners), so P_OUT over
+       total power is 7.6 to 9.3%. The total, 6.64 mW at tt, meets the 8 mW row.
+   * - DR14
+     - Met for the stage: en_settle at the second EN edge (back high at C2 = 31) is 0.8 to
+       1.2 ns, VM moves 71 to 147 mV; the worst stress in the run is now in bank_c2 (DR7).
+   * - DR15
+     - Common duty at the gates met at every corner (49.5 to 51.7%). Dead time missed at tt
+       (-2.0 / -0.2 ps) and ff_cold (-2.9 / -5.8 ps), met at ss_hot and ss_cold; four sizings
+       are recorded in the failure notes.
+   * - DR16
+     - No rail-gated cascode: the cascode gates sit at 0.083 and 0.917 of VDDPA. The C1 table
+       keeps 3 codes of headroom at the top and 7 at the bottom on the extracted banks.
+   * - DR17
+     - D still passes the rails at ff_cold (-0.07 to 2.07 V at both codes), and the cascodes
+       keep it off the push-pull devices; the worst stress across the code steps is in bank_c2.
+   * - SR1
+     - bank_c1 and bank_c2 are simulated extracted in every whole-circuit bench; pa_stage is
+       drawn and LVS-clean in its own configuration but not merged, so the extracted rows still
+       stand open for it.
+   * - SR2
+     - Met: one committed VREF - VCM per level in benches/levels.inc, re-derived at tt when the
+       detector changed.
+   * - SR3
+     - Met for the stage (en_settle at both EN edges); see DR7 for the bank devices.

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""The datasheet's plots, from the raw files of one signoff run at the typical corner.
-
-    python3 scripts/plots.py PA_STEP_RAW CAL_XTOR_RAW RUN_NAME
-
-writes doc/img/envelope_steps.png (pa_step: output envelope through the EN turn-on and
-both full-range code steps) and doc/img/calibration.png (cal_xtor: the -8 dBm search on
-transistors with the logic: C2 code, detector difference, output envelope). Both are
-schematic simulations; RUN_NAME is printed on each plot.
-"""
 import sys
 
 import matplotlib
@@ -20,6 +11,7 @@ sys.path.insert(0, ".")
 from meas.pa_meas import envelope, read_raw  # noqa: E402
 
 F0 = 2.44e9
+USAGE = "usage: plots.py PA_STEP_RAW CAL_XTOR_RAW RUN_NAME (writes doc/img/envelope_steps.png and calibration.png)"
 
 
 def dbm(a):
@@ -28,7 +20,7 @@ def dbm(a):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     step_raw, cal_raw, run = argv
     d = read_raw(step_raw, ["v(out)"])
@@ -38,8 +30,8 @@ def main(argv):
     ax.set_ylim(-30, 2)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("P_OUT per LO cycle (dBm)")
-    ax.set_title("EN on at 50 ns, C2 0 -> 31 at 300 ns, 31 -> 0 at 520 ns", fontsize=9)
-    ax.text(0.01, 0.02, f"schematic, tt; {run}", transform=ax.transAxes, fontsize=7)
+    ax.set_title("EN on at 20 ns, C2 0 -> 31 at 220 ns, EN low 420 to 520 ns, C2 31 -> 0 at 720 ns", fontsize=9)
+    ax.text(0.01, 0.02, f"tt, banks extracted, other blocks schematic; {run}", transform=ax.transAxes, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig("doc/img/envelope_steps.png")
@@ -61,7 +53,7 @@ def main(argv):
     axs[2].set_ylabel("P_OUT (dBm)")
     axs[2].set_xlabel("time (ns)")
     axs[0].set_title("-8 dBm start-up calibration: transistors with the logic", fontsize=9)
-    axs[2].text(0.01, 0.04, f"schematic, tt; {run}", transform=axs[2].transAxes, fontsize=7)
+    axs[2].text(0.01, 0.04, f"tt, banks extracted, other blocks schematic; {run}", transform=axs[2].transAxes, fontsize=7)
     for a in axs:
         a.grid(alpha=0.3)
     fig.tight_layout()

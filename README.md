@@ -18,60 +18,97 @@ search finds the C2 code of each level.
  pa_ctrl --C2[4:0], C1[4:0] = table(C2)--> banks;  --EN, DET_EN, DET_RST, CMP_CLK--> analog
 ```
 
-Cells (one subcircuit a file, hand-written SPICE on the kit's devices): `cells/lo_buf`,
-`cells/pa_stage`, `cells/bias_dac` (two instances), `cells/bank_c1`, `cells/bank_c2`,
-`cells/det`, `cells/cmp`; the level above in `top/dahpa.spice` (with the coil model, C_bp
-and the VM divider). Logic: `rtl/pa_ctrl.sv`, with the C1 table `rtl/c1_table.svh`
-written by `scripts/c1_table.py` from typical-corner bank simulations and the exact network
-equations. Benches: plain ngspice decks in `benches/`; the FFT measurement in `meas/`.
+Each block is a hand-written SPICE subcircuit on the kit's devices, one a file in `cells/`:
+lo_buf, pa_stage, bias_dac (two instances), bank_c1, bank_c2, det and cmp. The level above,
+with the coil model, C_bp and the VM divider, is `top/dahpa.spice`. bank_c1 and bank_c2 are
+drawn by the Magic scripts in `layout/`. The logic is `rtl/pa_ctrl.sv`, with the C1 table
+`rtl/c1_table.svh` written by `scripts/c1_table.py` from the extracted banks at the typical
+corner and the exact network equations. Benches are plain ngspice decks in `benches/`, and
+the FFT measurement is in `meas/`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | bias DACs, bank drivers, detector, comparator (1.62 to 1.98 V) |
+| VDDLO | supply | LO buffer |
+| VDDPA | supply | output stage (its power is the drain-efficiency denominator) |
+| VSS | ground | |
+| LO | input | 2.44 GHz LO, rail to rail, from a 50 ohm source |
+| EN | input | runs the buffer and the stage (pa_en from the logic) |
+| NB3..NB0, PB3..PB0 | input | gate-bias DAC codes, N and P (defaults 8 and 9) |
+| C2_4..C2_0 | input | C2 code: 0 is full power, 31 least power |
+| C1_4..C1_0 | input | C1 code, table(C2) from the logic |
+| OUT | output | tap of the transformer, to the 50 ohm load |
+| VCM, VREF | input | detector references (VREF - VCM per level in benches/levels.inc) |
+| DET_EN, DET_RST, CMP_CLK | input | detector enable and reset, comparator strobe, from the logic |
+| CMP | output | high when the output is above the level asked for |
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated
-wire loads; nothing is drawn or extracted yet), worst over the corners tt, ss_hot, ss_cold
-and ff_cold. The table is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit eb39f31
-on 2026-12-20. The first sixteen rows are the specification's, the rest the project's
-own. Rows judged on extracted layout (efficiency, full-power P_OUT, model agreement) are
-not signed off by a schematic figure.
+The table below is the one that `signoff run signoff/dahpa.toml` wrote
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 1cb67b0
+on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold. In those runs
+bank_c1 and bank_c2 were simulated from their extracted layouts and every other block from
+its schematic with junction areas and estimated wire loads; signoff marks a figure "on the
+schematic" as long as any block of the run is one. The first sixteen rows are the
+specification's, the rest the project's own. The rows that the specification judges on the
+extracted core (efficiency and full-power P_OUT) are not signed off until pa_stage is
+simulated extracted too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 16.977 | % | ss_cold | 16.977 | 47.037 | missed on the schematic |
-| P_OUT into 50 ohm at the full-power code | at least -6 | -10.419 | dBm | ss_cold | -10.419 | 0.58351 | missed on the schematic |
-| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 6.162 | dB | ss_cold | 6.162 | 9.6232 | met on the schematic |
+| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 21.815 | % | ss_hot | 21.815 | 27.319 | met on the schematic |
+| P_OUT into 50 ohm at the full-power code | at least -6 | -4.0283 | dBm | ss_hot | -4.0283 | -1.6275 | met on the schematic |
+| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.177 | dB | ff_cold | 10.177 | 10.541 | met on the schematic |
 | Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 |  | dB |  |  |  | not measured |
-| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.53827 | dB | ss_cold | 0.029033 | 0.53827 | met on the schematic |
-| Total supply power at the full-power code | at most 8 | 4.7049 | mW | tt | 4.7049 | 4.7049 | met on the schematic |
+| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.85968 | dB | ss_cold | 0.083638 | 0.85968 | met on the schematic |
+| Total supply power at the full-power code | at most 8 | 6.6432 | mW | tt | 6.6432 | 6.6432 | met on the schematic |
 | Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 |  | dB |  |  |  | not measured |
-| Second harmonic at the full-power code | at most -30 | -17.977 | dBc | ss_cold | -28.757 | -17.977 | missed on the schematic (stretch) |
-| Third harmonic at the full-power code | at most -30 | -15.3 | dBc | ff_cold | -30.784 | -15.3 | missed on the schematic (stretch) |
+| Second harmonic at the full-power code | at most -30 | -20.377 | dBc | ss_hot | -23.708 | -20.377 | missed on the schematic (stretch) |
+| Third harmonic at the full-power code | at most -30 | -17.46 | dBc | ff_cold | -26.913 | -17.46 | missed on the schematic (stretch) |
 | Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 |  | dB |  |  |  | not measured (stretch) |
-| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.0071305 | dB | tt | 0.0071305 | 0.0071305 | met on the schematic |
-| The same calibration on transistors at every corner | at most 1.5 | 1.8155 | dB | ss_cold | 0.0071305 | 1.8155 | missed on the schematic |
+| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.92966 | dB | tt | 0.92966 | 0.92966 | met on the schematic |
+| The same calibration on transistors at every corner | at most 1.5 | 0.92966 | dB | tt | 0.46885 | 0.92966 | met on the schematic |
 | Self-checking bench of the calibration logic around the PA model: failed checks | at most 0 |  | checks |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9909 | V | ff_cold | 1.6265 | 1.9909 | missed on the schematic |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.0957 | V | ff_cold | 1.7443 | 2.0957 | missed on the schematic |
-| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.16783 | dB | ss_cold | 0.0011401 | 0.16783 | missed on the schematic |
-| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.086314 | V | ss_cold | -0.086314 | -0.0045321 | met on the schematic |
-| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | 0.086117 | V | ff_cold | -0.069168 | 0.086117 | met on the schematic |
-| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.68936 | dB | ss_cold | -0.68936 | 0.30877 | missed on the schematic |
-| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 71.272 | ns | ss_hot | 17.601 | 71.272 | met on the schematic |
-| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3594 | ns | ss_hot | 0.2081 | 0.3594 | met on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9865 | V | ff_cold | 1.6254 | 1.9865 | missed on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2361 | V | ff_cold | 1.8889 | 2.2361 | missed on the schematic |
+| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.0024043 | dB | ss_cold | 0.00011032 | 0.0024043 | met on the schematic |
+| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.028629 | V | ss_cold | -0.028629 | 0.0084156 | met on the schematic |
+| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.085258 | V | ss_cold | -0.085258 | 0.065683 | met on the schematic |
+| LO buffer N drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 46.876 | % | ss_hot | 46.876 | 49.318 | met on the schematic |
+| LO buffer P drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 51.515 | % | ss_cold | 50.459 | 51.515 | met on the schematic |
+| LO buffer N drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
+| LO buffer P drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
+| Common duty at the stage gates: mean of the NMOS on-window and the PMOS off-window | at least 48, at most 52 | 51.726 | % | ss_cold | 49.478 | 51.726 | met on the schematic |
+| Dead time at the stage gates, PMOS off to NMOS on (negative: both conduct) | at least 0, at most 10 | -2.93 | ps | ff_cold | -2.93 | 7.06 | missed on the schematic |
+| Dead time at the stage gates, NMOS off to PMOS on (negative: both conduct) | at least 0, at most 10 | -5.75 | ps | ff_cold | -5.75 | 9.54 | missed on the schematic |
+| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.26978 | dB | ss_cold | -0.26978 | 0.17043 | met on the schematic |
+| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 56.915 | ns | ss_hot | 38.878 | 56.915 | met on the schematic |
+| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3949 | ns | ss_hot | 0.2625 | 0.3949 | met on the schematic |
 | Right decisions of four: +-0.5 mV and +-2 mV through the detector | at least 4 | 4 | decisions | tt | 4 | 4 | met on the schematic |
+| Shift of the -8 dBm flip point under mismatch, det and cmp together, with the committed tt reference: the offsets' budget line. The bench turns its offset_mv into dB through the held slope, 20 log10(1 - offset / (slope x 125.9 mV)), so 0.3 dB is about 2 mV at tt. Away from tt the figure also carries the corner's drift | at least -0.3, at most 0.3 | 0.3133 | dB | ff_cold sample 2 | -0.28025 | 0.3133 | missed on the schematic |
+| Input-referred rms noise of det and the comparator's preamplifier, a .noise estimate of a clocked circuit: at most a third of the 0.5 mV that the last -8 dBm decisions ask for, so such a decision is wrong less than 0.14% of the time | at most 167 | 142.11 | uV | ss_hot | 118.92 | 142.11 | met on the schematic |
 
-At the typical corner (schematic): P_OUT -0.21 dBm at the full-power code, drain
-efficiency 47.0%, total supply 4.70 mW; span 9.6 dB; the -8 dBm calibration on transistors
-with the logic ends at code 23 and -8.007 dBm.
+The two drawn banks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction and
+one row each, extracted, same run):
 
-Plots (schematic, typical corner; `signoff sim signoff/dahpa.toml pa_step` and `cal_xtor`
-at tt, drawn by scripts/plots.py, which writes them):
-`docs/img/envelope_steps.png` (output envelope through EN turn-on and both full-range
-code steps) and `docs/img/calibration.png` (the -8 dBm search on transistors with the
-logic).
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smallest step of the series C1 between successive codes over the mean step, with bank_c2, the detector input and 50 ohm at OUT | at least 0.5 | 0.5367 | LSB | ff_cold | 0.5367 | 0.87549 | met |
+| Smallest step of C2 between successive codes over the mean step, loaded by bank_c1, the detector input and 50 ohm | at least 0.5 | 0.94591 | LSB | ff_cold | 0.94591 | 0.95736 | met |
+
+At the typical corner (same run): P_OUT -2.33 dBm at the full-power code, drain efficiency
+24.9%, total supply 6.64 mW (buffer 4.12 mW, stage 2.34 mW); span 10.5 dB; the -8 dBm
+calibration on transistors with the logic ends at code 11 and -7.07 dBm.
+
+Plots (drawn by scripts/plots.py from the raw files of pa_step and cal_xtor at tt in the same
+run, banks extracted): doc/img/envelope_steps.png (output envelope through both EN edges and
+both full-range code steps) and doc/img/calibration.png (the -8 dBm search on transistors
+with the logic). Layouts: doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`).
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -82,18 +119,29 @@ What is not met, or not built yet, is listed in `signoff/pending`, which CI prin
     make test    # the tests: the measurement's tests, then signoff on every configuration
 
 Both install what they use (Python packages from requirements.txt) and build what they
-need (the logic for d_cosim, the benches' stress snippets). `make typ` runs pa_full at the
-typical corner (P_OUT, efficiency, harmonics); `make table` rewrites the C1 table.
+need (the logic for d_cosim, the benches' stress snippets, the bank layouts). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make typ` | pa_full at the typical corner: P_OUT, efficiency, harmonics |
+| `make layout`, `make extract` | draws bank_c1 and bank_c2 in Magic into build/layout, and extracts them |
+| `make layout-png` | writes the layout plots doc/img/bank_c1.png and bank_c2.png |
+| `make table` | rewrites the C1 table from the banks bench on the extracted banks at tt |
+| `make crossings` | the blocks' benches and pa_full at the range's crossings, outside CI |
+| `make mismatch` | pa_full under fixed-seed mismatch at tt and ss_hot, outside CI |
 
 ## Sign-off
 
 The project needs `signoff` (installed on the machine; `signoff help`), which runs every
 bench at every corner of the locked limits file and judges each row of the specification.
+`signoff/dahpa.toml` holds the whole IP; `signoff/bank_c1.toml` and `signoff/bank_c2.toml`
+hold the drawn banks (DRC, LVS, extraction and one row each).
 Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason; it is not a sign-off.
 `.ci/run` installs what the project uses and runs `make test`.
 
 ## Documents
 
-- `docs/review.md`: each design-review finding and the test or run that shows it.
-- `docs/failures.md`: each design failure met, with its cause and fix.
+- `doc/design_review.rst`: every design-review finding with its severity, fix and the run
+  that covers it.
+- `doc/failures.md`: each design failure met, with its cause and fix.

@@ -103,6 +103,86 @@ block's design bench) at the typical corner unless a corner is named.
   bit 0 up, the logic's reset sat on a code input and nothing ran. Fix: the cal_xtor bench
   lists both vectors from the top bit down, as the wrapper's comment says.
 
+## Drive at the corners
+
+Figures are from `signoff sim signoff/dahpa.toml BENCH --corner CORNER` (banks extracted
+where pa_full is named), or from plain ngspice runs of the same decks with every block as a
+schematic where a run is marked "schematic banks".
+
+- **The whole PA collapsed at ss_cold.** The NAND and NOR predrivers with stacked devices
+  could not drive 20 and 15 um at 2.44 GHz at 1.62 V and 0 C, so lo_buf ran 0.57 to 1.64 V
+  and the NMOS was under-driven (P_OUT -10.4 dBm, 17%). Fix: separate N and P drives from one
+  common node through clocked inverters of one topology, sized at ss_cold (P_OUT -2.4 dBm,
+  33.7% at ss_cold, schematic banks).
+- **First resized chain ran 61 to 68% duty at ss_cold.** The NAND's single pull-up and the
+  stacked pull-ups of the clocked inverters were slow. Fix: wider pull-ups.
+- **An nfet-only bias switch on VBP rectified the gate swing.** At ss_cold it is barely on
+  and the P gate sat 0.21 V above VBP. Fix: a wide low-VT transmission gate (10 to 25 mV
+  left at ss_cold).
+- **Bias DAC codes out of order at ss_cold** (a 0.1 V jump between codes 7 and 8). The
+  standard transmission gates are off at mid-rail there. Fix: low-VT shorting gates.
+- **D passed the rails at ff_cold** (2.01 to 2.08 V), so every device from D to a rail saw
+  more than 1.98 V. Fix: cascodes with their gates from a divider 0.083 and 0.917 of VDDPA.
+  Cost: efficiency at ss_cold from 48 to 33.7% (schematic banks); wider cascodes (12 and 60
+  fingers) gave 28.2% and were not kept.
+- **Gate clamps engaged before lo_buf went idle.** The P gate was pushed 0.76 V above VDD at
+  the EN fall (2.74 V across the clamp). Fix: the clamps engage about 1 ns after EN falls.
+- **lo_buf went idle slowly.** A 0.42 um idle clamp and a minimum EN inverter let the P gate
+  kick to 2.04 V. Fix: a larger EN inverter and 2 um idle clamps.
+- **Bias switches on the delayed control.** For about 10 ns at ss_cold the gates drew VBN
+  down 38 mV and VBP up 89 mV. Fix: the switches open on EN itself, and VBP's decap is 1 pF.
+- **Control inverters overshot their rails at EN edges** (enb at -0.146 V, 2.126 V across a
+  device at ff_cold). Fix: they run between the cascode gate rails.
+- **pa_step with two EN edges ran too long.** About 15 minutes with schematic banks, past
+  30 minutes with extracted banks. Fix: the schedule is cut to 920 ns and the bench is
+  allowed 60 minutes.
+- **Dead time at the stage gates misses its window at tt and ff_cold.** The P DAC's error
+  runs from -0.085 V at ss_cold to +0.066 V at ff_cold and moves the PMOS window by about
+  6 ps an edge. Four sizings were tried before the committed one (rise and fall dead time
+  in ps, lo_buf bench):
+
+  | Sizing | ss_cold | ff_cold | tt |
+  |---|---|---|---|
+  | symmetric | 5.5 / 2.3 | -5.0 / -9.6 | -3.8 / -5.2 |
+  | N pull-up 6 um, P 40 um | 9.5 / 18.2 | -1.0 / -1.9 | not run |
+  | stronger N pull-down, weaker P pull-down | 8.3 / 19.3 | -2.8 / 5.2 | not run |
+  | N pull-down 3.4 um | 7.6 / 12.5 | not run | -1.5 / 2.8 |
+  | as committed | 7.1 / 9.5 | -2.9 / -5.8 | -2.0 / -0.2 |
+
+  Not fixed: it needs a P replica that sees about VDD/2 across it, or a feed current that
+  does not follow VDD.
+- **Device stress at ff_cold.** vstress_full 2.012 V without cascodes and 2.005 V with them
+  but full-rail control; now 1.9865 V, in bank_c1's bit-2 input inverter. vstress_step
+  2.743 V with clamps engaging at once, 2.126 V with full-rail control, now 2.086 V, in
+  bank_c2's bit-0 driver at the 31 -> 0 step (pa_step at ff_cold, schematic banks). Not
+  fixed.
+
+## Detection chain, second pass
+
+Figures are from `signoff sim signoff/dahpa.toml BENCH --corner CORNER` (with `--samples 6`
+for det_offset), schematic.
+
+- **Drift of the -8 dBm flip point, -0.69 dB at ss_cold.** The sinks' current followed VDD,
+  the nfet threshold and the resistor; even an ideal constant current left -0.56 dB there
+  from the rectifier's temperature term. Fix: a weak-inversion beta multiplier for the sinks
+  (n UT ln 4 / R) and replica sinks of 3 units against the follower's 2, which cancel most
+  of the temperature term: -0.27 dB at ss_cold, +0.17 dB at ff_cold.
+- **Flip point spread about 0.8 dB from ss_cold to ff_cold.** The follower couples about a
+  quarter of the gate swing onto the hold node, and a MIM hold cap moved with the MIM corner
+  in step with the coupling cap. Fix: nfet hold caps (0.45 dB).
+- **Noise 182 uV at tt.** The preamplifier's bandwidth was too wide with 64 fF outputs.
+  Fix: larger output caps.
+- **Larger outputs read late.** 0.2 pF outputs gave a -0.85 mV systematic offset at the
+  80 ns read. Fix: 0.13 pF (-0.45 mV, 129 uV of noise).
+- **Chain offset sigma about 1.5 mV.** Minimum-size latch devices behind a preamplifier gain
+  of only about 10. Fix: larger latch devices and a larger input pair (0.54 to 0.71 mV).
+- **Comparator bench steps off by 17 mV.** With the replica at 1.5 times the current, the
+  fixed +-0.5 mV inputs of the cmp bench were wrong. Fix: the bench measures the no-tone
+  level first and steps around it.
+- **Offset row over its line at ff_cold** (0.313 dB against 0.3 dB at the worst of six
+  samples). The figure is taken against the committed tt reference, so it carries the
+  corner's drift (+0.17 dB) besides the offset. Not fixed.
+
 ## Bank layouts
 
 Figures are from `signoff run signoff/bank_c1.toml` and `signoff run signoff/bank_c2.toml`
@@ -132,3 +212,43 @@ named.
   headroom at both ends.
 - **A schematic-only neighbour in an analog configuration.** The detector in the bank benches
   failed the row there. Fix: a kit MIM stands in for the detector's input.
+- **Off units' bottom plates too heavy.** The first drawn bank_c2 left 25 to 30 fF on each
+  off unit's bottom plate (single-finger 20 um switch drains, risers, tracks), so C2 at code 0
+  was 865 fF and R' at the full-power code about 816 ohm: pa_full at tt gave 19.7% (banks
+  extracted). Fix: each unit's switch beside its own MIM, two fingers of 6 um with the drain
+  in the middle, bias resistors off the bottom-plate nets: about 14 fF a unit, C2 479.5 fF at
+  code 0, pa_full at tt 24.95%. Two trials with wider line spacing and a wider channel made
+  it worse (489 and 484 fF) and were not kept; thin metal5 column strips on bank_c1 cut 8.6 fF
+  at D but took c1_step at ff_cold from 0.537 to 0.519 LSB and were not kept.
+- **LVS short in the new bank_c2.** Resistor drops met the array lines' drops at the same x.
+  Fix: each resistor over a plate, where no line drops run; the route procedure stops on such
+  drops before drawing.
+- **1916 Magic DRC errors at first.** via1 on 0.3 um lines was not enclosed enough, the
+  generator's unused lower gate contact was under metal1's minimum area, and 0.3 um tracks
+  failed the via rule. Fix: square via1 landings, a larger landing, 0.4 um tracks.
+- **Two-finger gate.** The generator puts an nf=2 device's gate contacts at top and bottom.
+  Fix: a poly bar joins both fingers at the top.
+
+## Output stage layout
+
+pa_stage is drawn on the branch pa-stage-layout and not merged yet. Figures are from
+`signoff run signoff/pa_stage.toml` and `signoff sim` of its benches there, extracted.
+
+- **Short in the first LVS.** xccp's top-plate via stack, 1.5 um left of its plate, landed on
+  a segment of xrcm, which split xrcm and shorted it to gp. Fix: xccp placed clear of xrcm.
+- **Guard-ring landings 0.02 um from the fingers' drops.** Fix: bars that merge with both
+  drops; the NMOS ring moved out to 2.9 um, because a bottom-contact device's diffusion sits
+  0.31 um higher.
+- **MIM stack DRC (capm.11, met3.3d, via.5a).** The top-plate stack sat 0.6 um from the plate
+  and via1 had no metal1 enclosure. Fix: the stack at 1.5 um and a metal1 pad.
+- **Same-net drops 0.02 um apart.** A control-row drop to gp fell on a PMOS gate drop. Fix:
+  gp and cgp drops at half-micron offsets between the gate drops.
+- **9.6% at ss_hot in the first cut** (27% on the schematic). gn reached its clamp and bias
+  resistor through a 55 um metal1 link and about 90 um of track: 38 fF on gn against a 58 fF
+  coupling cap. Fix: clamp and resistor on the gn channel, gp on its own channel (gn 15 fF,
+  gp 57 fF; 20.3% at ss_hot).
+- **A row on the whole drive chain could not stand in an analog configuration**, because
+  lo_buf and bias_dac have no layout. Fix: a bench that holds pa_stage alone.
+- **D's wiring.** Reordered middle tracks and D narrowed from 3 to 2 um took it from 94.7 to
+  87.6 fF. The capacitance at D is still 198 fF at tt and 232 fF at ff_cold, over the 0.2 pF
+  budget there: about 70 fF sits in the 40 PMOS cascode fingers. Not fixed.
