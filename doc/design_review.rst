@@ -190,7 +190,8 @@ schematic with estimated wire loads; "every corner" means tt, ss_hot, ss_cold an
      - Met on the banks extracted at every corner: efficiency 24.9 / 21.8 / 27.3 / 23.2%,
        P_OUT -2.33 / -4.03 / -3.29 / -1.63 dBm, stage 2.34 / 1.81 / 1.72 / 2.96 mW at tt /
        ss_hot / ss_cold / ff_cold. The stage itself is drawn but not merged, so the rows are
-       not yet judged on the extracted core.
+       not yet judged on the extracted core. Under fixed-seed mismatch at ss_hot one sample of
+       six falls to 15.95% with VM at 1.10 V (the mismatch record, not a row of CI).
    * - DR2
      - Met: N -0.004 / +0.008 / -0.029 / -0.012 V and P +0.005 / -0.022 / -0.085 / +0.066 V,
        one default code (N 8, P 9).

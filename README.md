@@ -145,3 +145,5 @@ everything that failed stands in `signoff/pending` with its reason; it is not a 
 - `doc/design_review.rst`: every design-review finding with its severity, fix and the run
   that covers it.
 - `doc/failures.md`: each design failure met, with its cause and fix.
+- `doc/crossings.md`: the blocks and pa_full at the range's crossings, outside CI.
+- `doc/mismatch.md`: pa_full under fixed-seed mismatch at tt and ss_hot, outside CI.
