@@ -191,7 +191,10 @@ schematic with estimated wire loads; "every corner" means tt, ss_hot, ss_cold an
        P_OUT -2.33 / -4.03 / -3.29 / -1.63 dBm, stage 2.34 / 1.81 / 1.72 / 2.96 mW at tt /
        ss_hot / ss_cold / ff_cold. The stage itself is drawn but not merged, so the rows are
        not yet judged on the extracted core. Under fixed-seed mismatch at ss_hot one sample of
-       six falls to 15.95% with VM at 1.10 V (the mismatch record, not a row of CI).
+       six falls to 15.95% with VM at 1.10 V (the mismatch record, not a row of CI). The
+       waveform at ss_hot, the worst corner, shows D swinging only 0.25 to 1.53 V on 1.62 V,
+       not within 0.1 to 0.15 V of each rail as the plan asks; efficiency there fell when the
+       cascodes were added (failure notes).
    * - DR2
      - Met: N -0.004 / +0.008 / -0.029 / -0.012 V and P +0.005 / -0.022 / -0.085 / +0.066 V,
        one default code (N 8, P 9).
