@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
 VVP      := build/cosim/dahpa_cosim.vvp
 RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
-LAYOUTS  := build/layout/bank_c1.gds build/layout/bank_c2.gds
+LAYOUTS  := build/layout/bank_c1.gds build/layout/bank_c2.gds build/layout/pa_stage.gds
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps build typ cal test pytest signoff table crossings mismatch clean layout extract layout-png
@@ -45,10 +45,12 @@ layout: $(LAYOUTS)
 extract: layout
 	signoff extract signoff/bank_c1.toml bank_c1
 	signoff extract signoff/bank_c2.toml bank_c2
+	signoff extract signoff/pa_stage.toml pa_stage
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank_c1.gds doc/img/bank_c1.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank_c2.gds doc/img/bank_c2.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pa_stage.gds doc/img/pa_stage.png
 
 typ: build
 	signoff sim signoff/dahpa.toml pa_full --corner tt

@@ -23,8 +23,6 @@ xcpg cgp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 1.4x their gates' capacitance in inversion
 xccn gn INN sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xccp gp INP sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-Cwccn INN VSS 1f   $ estimated wire load
-Cwccp INP VSS 7f   $ estimated wire load
 
 * gate bias: 18 kOhm and 10 kOhm from the DACs, high passes of 80 and 27 MHz. The switches
 * open the path while EN is low, so that the clamps do not drain the DACs and VBN, VBP
@@ -56,12 +54,4 @@ xmfp ens EN cgn VDDPA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * bias decoupling, 1 pF each: the gates' charge at an EN rise moves VBN and VBP < 30 mV
 xcdn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcdp VBP VDDPA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Cwcdp VDDPA VSS 20f  $ estimated wire load
-
-Cwd D VSS 10f    $ estimated wire load
-Cwgn gn VSS 3f   $ estimated wire load
-Cwgp gp VSS 5f   $ estimated wire load
-Cwe enb VSS 1f   $ estimated wire load
-Cwf enbb VSS 2f  $ estimated wire load
-Cws ens VSS 1f   $ estimated wire load
 .ends pa_stage

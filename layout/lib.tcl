@@ -138,7 +138,7 @@ proc res_width {total} {
     return [expr {([res_segments $total] - 1) * $::res_pitch + 0.6}]
 }
 
-proc res {name x y total a b below above} {
+proc res {name x y total a b below above {gen sky130_fd_pr__res_high_po_0p35}} {
     set n [res_segments $total]
     # whole-micron segments: the extraction rounds a segment down to whole microns
     set base [expr {int($total) / $n}]
@@ -148,7 +148,7 @@ proc res {name x y total a b below above} {
     for {set i 0} {$i < $n} {incr i} {
         set xi [expr {$x0 + $i * $::res_pitch}]
         set seg [expr {$base + ($i < $extra ? 1 : 0)}]
-        set r [device ${name}_$i sky130_fd_pr__res_high_po_0p35 $xi $y l $seg guard 0]
+        set r [device ${name}_$i $gen $xi $y l $seg guard 0]
         set ends [lsort -real -index 1 [dict get $r xpolycontact]]
         if {$i == 0} {
             pin [centre_x [lindex $ends 0]] [lindex $ends 0 3] $a $below
@@ -531,4 +531,80 @@ proc switched_array {prefix w finger x0 y0 layout above} {
     p m5 [expr {$tx - 0.8}] [expr {$ty1 - 0.8}] $xr [expr {$ty1 + 0.8}]
     set ::out_pin [list [expr {$xr - 1.0}] $ty1]
     return [list $pitch_x $pitch_y $ytop]
+}
+
+# LEGS, RINGS AND SINGLE MIMS
+# a MOS of one finger whose diffusion strips go to channel sd and gate to channel g; side "up" puts sd
+# above the device and the gate contact below, "down" the reverse
+proc leg {name gen x y w l s g d sd gch side args} {
+    if {$side eq "up"} { set c {topc 0 botc 1} } else { set c {topc 1 botc 0} }
+    set r [device $name $gen $x $y w $w l $l nf 1 guard 0 {*}$c {*}$args]
+    set strips [list]
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $r $layer]} { lappend strips {*}[dict get $r $layer] }
+    }
+    set strips [lsort -real -index 0 $strips]
+    foreach strip $strips net [list $s $d] {
+        set ys [expr {$side eq "up" ? [lindex $strip 3] - 0.1 : [lindex $strip 1] + 0.1}]
+        pin [centre_x $strip] $ys $net $sd
+    }
+    set gate [lindex [dict get $r polycont] 0]
+    pin [centre_x $gate] [expr {$side eq "up" ? [lindex $gate 3] : [lindex $gate 1]}] $g $gch
+    return $r
+}
+
+# a tap ring on the rectangle's centre line, with metal1 landings at xs on its edge nearest the channel;
+# a bar at each of bars joins the ring to the two drops of its net either side, 0.56 um apart.
+# Kind n also draws its well.
+proc ring {kind x1 y1 x2 y2 net ch xs edge {bars {}}} {
+    if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
+    foreach {a b e f} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        p $d [expr {$a - 0.3}] [expr {$b - 0.3}] [expr {$e + 0.3}] [expr {$f + 0.3}]
+        p $c [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$e + 0.1}] [expr {$f + 0.1}]
+        p li [expr {$a - 0.19}] [expr {$b - 0.19}] [expr {$e + 0.19}] [expr {$f + 0.19}]
+    }
+    if {$kind eq "n"} { p nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}] }
+    set y [expr {$edge eq "top" ? $y2 : $y1}]
+    foreach x $xs {
+        p mcon [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        p m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        pin $x $y $net $ch
+    }
+    foreach x $bars {
+        p mcon [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        p m1 [expr {$x - 0.41}] [expr {$y - 0.2}] [expr {$x + 0.41}] [expr {$y + 0.2}]
+    }
+}
+
+# a via stack from metal1 to metal3, or to metal4 with top set
+proc via_stack {x y top} {
+    p m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via1 $x $y
+    p m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via2 $x $y
+    if {$top} {
+        p m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        p via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        p m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# a lone MIM with its origin at (x, y), both plates dropped to channel ch: the top plate through a
+# metal4 strip to a stack left of the bottom plate, the bottom plate through a stack right of the capacitor
+proc mim {name x y w top bottom ch} {
+    set r [device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w wmin 1 lmin 1]
+    set m3 [dict get $r metal3]
+    set bx1 [tcl::mathfunc::min {*}[lmap q $m3 {lindex $q 0}]]
+    set cx2 [tcl::mathfunc::max {*}[lmap q [dict get $r mimcap] {lindex $q 2}]]
+    set contact [lindex [dict get $r mimcapcontact] 0]
+    set ty [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
+    # clear of the plate by the rule for wide metal3 beside a MIM
+    set xa [expr {$bx1 - 1.5}]
+    p m4 [expr {$xa - 0.25}] [expr {$ty - 0.5}] [expr {[lindex $contact 0] + 0.5}] [expr {$ty + 0.5}]
+    via_stack $xa $ty 1
+    pin $xa $ty $top $ch
+    set xb [expr {$cx2 + 0.4}]
+    via_stack $xb $ty 0
+    pin $xb $ty $bottom $ch
+    return $r
 }
