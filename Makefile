@@ -2,8 +2,8 @@
 #   make typ    pa_full at the typical corner: P_OUT, efficiency, harmonics (schematic)
 #   make cal    cal_xtor at the typical corner: the -8 dBm calibration on transistors + logic
 #   make test   what CI runs: the measurement's tests, then signoff on every configuration
-#   make table  regenerate the C1 table from typical block simulations (rtl/c1_table.svh)
-#   make layout draw bank_c1 and bank_c2 in Magic (build/layout); make extract extracts them
+#   make table  regenerate the C1 table from the extracted banks and stage at tt (rtl/c1_table.svh)
+#   make layout draw pa_stage, bank_c1 and bank_c2 in Magic (build/layout); make extract extracts them
 SHELL    := /bin/bash
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
@@ -68,13 +68,15 @@ test: pytest signoff
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# C_par: the stage's drain capacitance by AC at tt (about 110 fF) plus an estimated 20 fF of
-# wiring at D; C_det: the detector's load at OUT (1.36 pF coupling in series with the
-# follower gate, plus its bottom plate); C_bp: top/dahpa.spice.
+# C_par: the extracted stage's capacitance at D from its own bench at tt; C_det: the
+# detector's load at OUT (1.8 pF coupling in series with the follower gate, plus its bottom
+# plate); C_bp: top/dahpa.spice.
 table: deps layout
 	signoff sim signoff/dahpa.toml banks --corner tt
+	signoff sim signoff/pa_stage.toml pa_stage_cd --corner tt
 	$(PYTHON) scripts/c1_table.py build/signoff/dahpa.sim.banks/spec/banks/tt/run.log \
-	  --cpar 130 --cdet 230 --cbp 30.6 --extracted
+	  --cpar-log build/signoff/pa_stage.sim.pa_stage_cd/spec/pa_stage_cd/tt/run.log \
+	  --cdet 248 --cbp 30.6 --extracted
 
 # outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
 CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full

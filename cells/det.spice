@@ -3,12 +3,14 @@
 .param wf=128 lf=0.5
 * Sink units W*L = 48 um^2, 2.5 uA each
 .param wu=3 ls=16
-* Coupling MIM 1.36 pF (coupling 0.86), gate bias resistor about 4 kOhm (RC about 6 ns)
-.param cc=26 rg=3
+* Coupling MIM 1.8 pF (coupling 0.89), gate bias resistor about 4 kOhm (RC about 8 ns). The
+* coupling follows the MIM corner by (1 - coupling) times its change: with 1.36 pF (coupling 0.86)
+* the -8 dBm flip point moved +0.17 dB at ff_cold, +0.13 dB with 1.8 pF.
+.param cc=30 rg=3
 * Hold caps 0.55 pF, output filter about 3.5 kOhm into 0.13 pF plus the comparator's pair
 .param wh=64 rf=3 cf=8
 * Bias: 4:1 weak-inversion pair over about 19 kOhm, about 2.5 uA a branch
-.param wb=10 wp=8 rsl=18
+.param wb=10 wp=2 rsl=18
 
 * ENABLE
 XMenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,19 +24,27 @@ XMb2b C A RS VSS sky130_fd_pr__nfet_01v8 w={wb} l=1 ad={wb*0.29} as={wb*0.29} pd
 XMb2c C A RS VSS sky130_fd_pr__nfet_01v8 w={wb} l=1 ad={wb*0.29} as={wb*0.29} pd={2*wb+0.58} ps={2*wb+0.58}
 XMb2d C A RS VSS sky130_fd_pr__nfet_01v8 w={wb} l=1 ad={wb*0.29} as={wb*0.29} pd={2*wb+0.58} ps={2*wb+0.58}
 XRs RS VSS VSS sky130_fd_pr__res_high_po_0p35 l={rsl}
-* long pfets: the mirror's output follows VDD by about 1%
-XMp1 C C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=4 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMp2 A C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=4 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMp3a NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=4 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-XMp3b NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=4 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* Short pfets keep the gate load on C small, so the loop settles within a few ns of the start-up
+* kick. With long ones (w=8 l=4) and two diode units on NB, the sinks overshot by 37 to 141%
+* after the kick and took 260 to 330 ns to settle.
+XMp1 C C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XMp2 A C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+* NB carries the gates of five sinks: four diode units at 10 uA, not two at 5 uA, shorten its
+* time constant by about a third
+XMp3a NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XMp3b NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XMp3c NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XMp3d NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMbda NB NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 XMbdb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+XMbdc NB NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
+XMbdd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 * sink gates quiet through RST and the LO
 XCnb NB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * START-UP
 * SU stays high until NB rises, and kicks the mirror out of its zero-current state.
-XMsu1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsu1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsu2 SU NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsu3 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMst C SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -81,8 +91,8 @@ XRfn HN DETN VSS sky130_fd_pr__res_high_po_0p35 l={rf}
 XCfn DETN VSS sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
 
 * WIRE LOADS (ESTIMATED)
-* Cc's bottom plate on IN, 2% of 1.36 pF
-CwIN IN VSS 27f
+* Cc's bottom plate on IN, 2% of 1.8 pF
+CwIN IN VSS 36f
 CwG G VSS 3f
 CwGR GR VSS 3f
 * hold nodes, with the isolated p-well's junction to deep n-well

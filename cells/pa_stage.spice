@@ -9,8 +9,9 @@ xmp sp gp VDDPA VDDPA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={mp} ad={0.29*wp} 
 
 * cascodes with their gates 0.15 V inside the rails: D passes a rail by up to 0.1 V when
 * it clips, which then lands on the cascode's own Vgd and not across a device
-xmkn D cgn sn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={mkn} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmkp D cgp sp VDDPA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={mkp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* cascode pairs share their drain strips, so D carries half a strip a finger
+xmkn D cgn sn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={mkn} ad={0.145*wn} as={0.29*wn} pd={wn+0.29} ps={2*(wn+0.29)}
+xmkp D cgp sp VDDPA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={mkp} ad={0.145*wp} as={0.29*wp} pd={wp+0.29} ps={2*(wp+0.29)}
 
 * cascode gate divider: 0.083 and 0.917 of VDDPA, 8 uA
 xrcn VDDPA cgn VSS sky130_fd_pr__res_high_po_0p35 l=16
@@ -19,9 +20,10 @@ xrcp cgp VSS VSS sky130_fd_pr__res_high_po_0p35 l=16
 xccg cgn VDDPA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcpg cgp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* coupling MIMs, bottom plates on the drives: NMOS 58 fF and PMOS 0.35 pF, about 0.5x and
-* 1.4x their gates' capacitance in inversion
-xccn gn INN sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* coupling MIMs, bottom plates on the drives: NMOS 0.1 pF and PMOS 0.35 pF, about 0.85x and
+* 1.4x their gates' capacitance in inversion. The NMOS side is the weak one at ss_hot, where a
+* 58 fF cap left VM at 0.6 VDD and the drawn stage 2 points short of efficiency.
+xccn gn INN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccp gp INP sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * gate bias: 18 kOhm and 10 kOhm from the DACs, high passes of 80 and 27 MHz. The switches

@@ -35,14 +35,21 @@ proc align {x offset phase step} {
 # OUTPUT ROWS
 # Each device alternates with its cascode in mirrored pairs, so neighbouring strips share a net:
 # source, inner node and drain rows run VSS sn D sn VSS across the NMOS, alike for the PMOS.
+# The two cascodes of a group share one drain strip, which halves the drain junction at D: they
+# sit one contact pitch apart and their gate contacts are joined in poly and local interconnect.
 proc output_row {prefix gen x0 y n rail inner g cg side} {
     for {set k 0} {$k < $n} {incr k} {
-        set x [expr {$x0 + $k}]
+        set b [expr {$x0 + 4 * ($k / 4)}]
         switch [expr {$k % 4}] {
-            0 { leg ${prefix}_$k $gen $x $y $::wo 0.15 $rail $g $inner mid gate_$side $::dir }
-            1 { leg ${prefix}k_$k $gen $x $y $::wo 0.15 $inner $cg D mid gate_$side $::dir }
-            2 { leg ${prefix}k_$k $gen $x $y $::wo 0.15 D $cg $inner mid gate_$side $::dir }
-            3 { leg ${prefix}_$k $gen $x $y $::wo 0.15 $inner $g $rail mid gate_$side $::dir }
+            0 { leg ${prefix}_$k $gen $b $y $::wo 0.15 $rail $g $inner mid gate_$side $::dir }
+            1 { leg ${prefix}k_$k $gen [expr {$b + 1.28}] $y $::wo 0.15 $inner $cg D mid gate_$side $::dir }
+            2 {
+                set r [leg ${prefix}k_$k $gen [expr {$b + 1.72}] $y $::wo 0.15 D $cg $inner mid gate_$side $::dir]
+                set pad [lindex [dict get $r polycont] 0]
+                p poly [expr {$b + 1.28}] [expr {[lindex $pad 1] - 0.08}] [expr {$b + 1.72}] [expr {[lindex $pad 3] + 0.08}]
+                p li [expr {$b + 1.28}] [lindex $pad 1] [expr {$b + 1.72}] [lindex $pad 3]
+            }
+            3 { leg ${prefix}_$k $gen [expr {$b + 3}] $y $::wo 0.15 $inner $g $rail mid gate_$side $::dir }
         }
     }
 }
@@ -69,7 +76,7 @@ ring n [expr {$xp - 1.0}] [expr {$yp - 2.9}] [expr {$xp2 + 1.0}] [expr {$yp + 2.
 # COUPLING AND DECOUPLING, UNDER THE NMOS
 set yc [expr {$yn - 3.0 - 10 - 14.0}]
 mim xccg 14.0 $yc 20 cgn VDDPA gate_n
-mim xccn [expr {$xn + 5.58}] [expr {$yn - 3.0 - 10 - 5.0}] 5.3 gn INN gate_n
+mim xccn [expr {$xn + 4.58}] [expr {$yn - 3.0 - 10 - 6.7}] 7 gn INN gate_n
 mim xcdn 64.0 $yc 22 VBN VSS gate_n
 mim xced 84.0 [expr {$yn - 3.0 - 10 - 4.0}] 4 enb VSS gate_n
 

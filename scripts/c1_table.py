@@ -52,6 +52,24 @@ def read_banks(path):
     return vals
 
 
+def read_cpar(path):
+    """The stage's capacitance at D in fF, from the one 'cd_ff = ...' line of a pa_stage_cd log."""
+    try:
+        with open(path, errors="replace") as f:
+            found = re.findall(r"^\s*cd_ff\s*=\s*(\S+)\s*$", f.read(), re.M)
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}")
+    if len(found) != 1:
+        raise DataError(f"{len(found)} 'cd_ff' lines, expected one")
+    try:
+        v = float(found[0])
+    except ValueError:
+        raise DataError(f"cd_ff: '{found[0]}' is not a number")
+    if not 10 < v < 1000:
+        raise DataError(f"cd_ff = {v:g} fF is out of range")
+    return v
+
+
 def bank_tables(vals):
     c2 = [(vals[f"c2_code{c:02d}_ff"] * 1e-15, vals[f"c2_code{c:02d}_esr_ohm"]) for c in range(NCODE)]
     c1 = [(vals[f"c1_code{c:02d}_ff"] * 1e-15, vals[f"c1_code{c:02d}_esr_ohm"],
@@ -102,13 +120,13 @@ def headroom(rows):
     return NCODE - 1 - max(codes), min(codes)
 
 
-def write_svh(path, rows, data, cpar_ff, cdet_ff, cbp_pf, views):
+def write_svh(path, rows, data, cpar_ff, cdet_ff, cbp_pf, views, cpar_from=""):
     lines = [
         "// c1_table.svh: C1 code as a function of the C2 code (DAHPA tapped-capacitor network).",
         "// GENERATED FILE, do not edit: written by scripts/c1_table.py from the typical-corner bank figures",
         f"// of benches/banks.sp ({views} banks, tt, {data['vdd_v']:g} V, 27 C) and the exact network at 2.44 GHz:",
         "// coil 6.4 nH + 8.2 ohm",
-        f"// to C_bp {cbp_pf:g} pF, C_par at D {cpar_ff:g} fF, detector coupling {cdet_ff:g} fF at OUT, 50 ohm load.",
+        f"// to C_bp {cbp_pf:g} pF, C_par at D {cpar_ff:g} fF{cpar_from}, detector coupling {cdet_ff:g} fF at OUT, 50 ohm load.",
         f"// Regenerate: python3 scripts/c1_table.py <banks run.log> --cpar {cpar_ff:g} --cdet {cdet_ff:g} --cbp {cbp_pf:g}",
         "// Each entry: the C1 code whose admittance at D has the least imaginary part (resonance at 2.44 GHz).",
         "// Included inside a module.",
@@ -140,12 +158,19 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("data", help="log of a benches/banks.sp run at tt (lines 'c2_code07_ff = ...')")
     ap.add_argument("--cpar", type=float, default=150.0, help="parasitic capacitance at D from the stage, fF")
+    ap.add_argument("--cpar-log", help="log of a benches/pa_stage_cd.sp run at tt ('cd_ff = ...'); its figure replaces --cpar")
     ap.add_argument("--cdet", type=float, default=85.0, help="detector coupling capacitance at OUT, fF")
     ap.add_argument("--cbp", type=float, default=30.0, help="VM bypass capacitance in series with the coil, pF")
     ap.add_argument("--out", default="rtl/c1_table.svh", help="SystemVerilog include to write ('-': none)")
     ap.add_argument("--extracted", action="store_true", help="the log is from the extracted banks")
     ap.add_argument("--codes", default="benches/codes.inc", help="bench include of the end codes to write ('-': none)")
     a = ap.parse_args(argv)
+    if a.cpar_log:
+        try:
+            a.cpar = read_cpar(a.cpar_log)
+        except DataError as e:
+            print(f"c1_table: {a.cpar_log}: {e}", file=sys.stderr)
+            return 1
     if not (0 <= a.cpar < 1000 and 0 <= a.cdet < 1000 and 1 <= a.cbp < 1e4):
         print("c1_table: --cpar and --cdet are in fF (0 to 1000), --cbp in pF (1 to 10000)", file=sys.stderr)
         return 2
@@ -174,7 +199,8 @@ def main(argv=None):
         print(f"c1_table: warning: less than {HEADROOM} codes of headroom at an end of the C1 bank; "
               "re-centre its fixed part", file=sys.stderr)
     if a.out != "-":
-        write_svh(a.out, rows, data, a.cpar, a.cdet, a.cbp, "extracted" if a.extracted else "schematic")
+        write_svh(a.out, rows, data, a.cpar, a.cdet, a.cbp, "extracted" if a.extracted else "schematic",
+                  " (benches/pa_stage_cd.sp on the extracted stage, tt)" if a.cpar_log else "")
     if a.codes != "-":
         write_codes(a.codes, rows, a.cpar, a.cdet, a.cbp)
     return 0

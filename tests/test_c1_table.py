@@ -81,3 +81,17 @@ def test_headroom_printed_and_moves_with_fixed_part(tmp_path, capsys):
     # a larger fixed part needs fewer switched units: the table moves down the bank
     assert figures[560][0] > figures[480][0]
     assert figures[560][1] < figures[480][1]
+
+
+def test_cpar_log_read(tmp_path):
+    log = tmp_path / "cd.log"
+    log.write_text("Circuit: pa_stage drain capacitance\ncd_ff = 198.244\ngd_us = 51.2\n")
+    assert c1_table.read_cpar(str(log)) == pytest.approx(198.244)
+
+
+@pytest.mark.parametrize("text", ["gd_us = 51.2\n", "cd_ff = 198\ncd_ff = 199\n", "cd_ff = nan\n", "cd_ff = 3\n"])
+def test_cpar_log_unusable_fails(tmp_path, text):
+    log = tmp_path / "cd.log"
+    log.write_text(text)
+    with pytest.raises(c1_table.DataError):
+        c1_table.read_cpar(str(log))

@@ -20,10 +20,10 @@ search finds the C2 code of each level.
 
 Each block is a hand-written SPICE subcircuit on the kit's devices, one a file in `cells/`:
 lo_buf, pa_stage, bias_dac (two instances), bank_c1, bank_c2, det and cmp. The level above,
-with the coil model, C_bp and the VM divider, is `top/dahpa.spice`. bank_c1 and bank_c2 are
-drawn by the Magic scripts in `layout/`. The logic is `rtl/pa_ctrl.sv`, with the C1 table
-`rtl/c1_table.svh` written by `scripts/c1_table.py` from the extracted banks at the typical
-corner and the exact network equations. Benches are plain ngspice decks in `benches/`, and
+with the coil model, C_bp and the VM divider, is `top/dahpa.spice`. pa_stage, bank_c1 and
+bank_c2 are drawn by the Magic scripts in `layout/`. The logic is `rtl/pa_ctrl.sv`, with the C1 table
+`rtl/c1_table.svh` written by `scripts/c1_table.py` from the extracted banks and stage at the
+typical corner and the exact network equations. Benches are plain ngspice decks in `benches/`, and
 the FFT measurement is in `meas/`.
 
 ## Pins
@@ -119,14 +119,14 @@ What is not met, or not built yet, is listed in `signoff/pending`, which CI prin
     make test    # the tests: the measurement's tests, then signoff on every configuration
 
 Both install what they use (Python packages from requirements.txt) and build what they
-need (the logic for d_cosim, the benches' stress snippets, the bank layouts). Other targets:
+need (the logic for d_cosim, the benches' stress snippets, the layouts). Other targets:
 
 | Target | What it does |
 |---|---|
 | `make typ` | pa_full at the typical corner: P_OUT, efficiency, harmonics |
-| `make layout`, `make extract` | draws bank_c1 and bank_c2 in Magic into build/layout, and extracts them |
-| `make layout-png` | writes the layout plots doc/img/bank_c1.png and bank_c2.png |
-| `make table` | rewrites the C1 table from the banks bench on the extracted banks at tt |
+| `make layout`, `make extract` | draws pa_stage, bank_c1 and bank_c2 in Magic into build/layout, and extracts them |
+| `make layout-png` | writes the layout plots doc/img/pa_stage.png, bank_c1.png and bank_c2.png |
+| `make table` | rewrites the C1 table from the extracted banks and the extracted stage's capacitance at D, at tt |
 | `make crossings` | the blocks' benches and pa_full at the range's crossings, outside CI |
 | `make mismatch` | pa_full under fixed-seed mismatch at tt and ss_hot, outside CI |
 
@@ -134,8 +134,8 @@ need (the logic for d_cosim, the benches' stress snippets, the bank layouts). Ot
 
 The project needs `signoff` (installed on the machine; `signoff help`), which runs every
 bench at every corner of the locked limits file and judges each row of the specification.
-`signoff/dahpa.toml` holds the whole IP; `signoff/bank_c1.toml` and `signoff/bank_c2.toml`
-hold the drawn banks (DRC, LVS, extraction and one row each).
+`signoff/dahpa.toml` holds the whole IP; `signoff/pa_stage.toml`, `signoff/bank_c1.toml` and
+`signoff/bank_c2.toml` hold the drawn blocks (DRC, LVS, extraction and one row each).
 Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason; it is not a sign-off.
 `.ci/run` installs what the project uses and runs `make test`.

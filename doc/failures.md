@@ -181,7 +181,26 @@ for det_offset), schematic.
   level first and steps around it.
 - **Offset row over its line at ff_cold** (0.313 dB against 0.3 dB at the worst of six
   samples). The figure is taken against the committed tt reference, so it carries the
-  corner's drift (+0.17 dB) besides the offset. Not fixed.
+  corner's drift (+0.17 dB) besides the offset, and at ff_cold that drift is almost all the
+  coupling ratio following the MIM corner (0.861 to 0.844). Fix: coupling MIM 1.36 to
+  1.8 pF, which cuts that sensitivity by about a quarter (drift +0.13 dB at ff_cold), with
+  the references regenerated at tt: 0.210 dB at the worst of six samples. On six other seeds
+  (7 to 12) at ff_cold the worst sample went from 0.368 to 0.261 dB. A larger hold cap
+  (0.147 dB) slowed acquisition and was not kept.
+
+## Detector start-up
+
+Figures are from `signoff sim signoff/dahpa.toml det_startup --corner CORNER`, schematic.
+
+- **Overshoot after the start-up kick.** The beta multiplier overshot by 37 to 141% and took
+  260 to 330 ns to settle within 10%, past the 160 ns that the logic waits before its first
+  reset; a 90% crossing read 67 to 114 ns and hid it. The long mirror pfets (w 8, l 4, about
+  1.1 pF on C) recovered slowly, and NB fed five sink gates from two diode units. Fix: mirror
+  pfets w 2, l 1, four diode units with four mirror outputs (10 uA), and the start-up
+  pull-up at l = 10 so that the kick comes sooner at ss_hot: at most 72.6 ns (ff_cold). The
+  bench times each start to the current's last exit from a 10% band, so overshoot counts.
+- A weaker kick device and an earlier or later release only traded ss_hot against ff_cold,
+  and longer pfets (l 2) gave 150 ns; none was kept.
 
 ## Bank layouts
 
@@ -229,10 +248,36 @@ named.
 - **Two-finger gate.** The generator puts an nf=2 device's gate contacts at top and bottom.
   Fix: a poly bar joins both fingers at the top.
 
+## Bank drivers and device stress
+
+At ff_cold the supply equals the 1.98 V stress line, so a driver node held at a rail
+overstresses its off device whenever a coupled kick pushes the node past that rail. Figures
+are from `signoff sim` of pa_full and pa_step at ff_cold in a private copy of
+signoff/dahpa.toml, and from a short bench of the extracted banks with D and OUT driven by
+the pa_full swing ("quick bench").
+
+- **vstress_full, 1.9865 V:** RF reaches the input inverters' outputs through 2 to 6 mV of
+  extracted wire coupling. **vstress_step, 2.236 V:** the 50 ps code edges couple from the B
+  tracks into the NB tracks (4.1 and 1.8 fF) and kick NB 0.26 V past the rail; an on bank_c2
+  switch with its gate at VDD also passes the line with 20 mV of plate ripple.
+- Attempt 1, the inverters and bank_c2's gate drivers between rails at 0.05 and 0.95 VDD,
+  each held by 0.9 pF: quick bench 1.868 V static, 2.013 V at the step.
+- Attempt 2, plus a 20 kOhm (then 40 kOhm) feed on each B input: 1.947 V, then 1.980 V on the
+  up step, drawn.
+- Attempt 3, 100 kOhm: pa_step at ff_cold 2.0655 V, BI3 of bank_c1 kicked to -0.19 V by the
+  GD4 track beside it.
+- Attempt 4, BI tracks between VSS shields tied at both ends: pa_full 1.900 V and pa_step
+  1.979 V at ff_cold, both met, the worst device then in pa_stage. Not kept: the lowered
+  rails leave the bank_c1 gate driver's pfet little drive at ss_cold, so bit 4 closed 34 ns
+  after the step instead of 11 ns, and pa_step at ss_cold missed the specification's settle
+  row (1.36 dB against 1 dB). A wider pfet brought the closing to 26 ns in the quick bench,
+  but there was no whole-circuit run of it, so the banks stay as they were and both stress
+  rows stay open.
+
 ## Output stage layout
 
-pa_stage is drawn on the branch pa-stage-layout and not merged yet. Figures are from
-`signoff run signoff/pa_stage.toml` and `signoff sim` of its benches there, extracted.
+Figures are from `signoff run signoff/pa_stage.toml` and `signoff sim` of the bench named,
+with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracted too).
 
 - **Short in the first LVS.** xccp's top-plate via stack, 1.5 um left of its plate, landed on
   a segment of xrcm, which split xrcm and shorted it to gp. Fix: xccp placed clear of xrcm.
@@ -250,5 +295,22 @@ pa_stage is drawn on the branch pa-stage-layout and not merged yet. Figures are 
 - **A row on the whole drive chain could not stand in an analog configuration**, because
   lo_buf and bias_dac have no layout. Fix: a bench that holds pa_stage alone.
 - **D's wiring.** Reordered middle tracks and D narrowed from 3 to 2 um took it from 94.7 to
-  87.6 fF. The capacitance at D is still 198 fF at tt and 232 fF at ff_cold, over the 0.2 pF
-  budget there: about 70 fF sits in the 40 PMOS cascode fingers. Not fixed.
+  87.6 fF of wiring; the capacitance at D was still 198 fF at tt (pa_stage_cd), against
+  127 fF for the schematic.
+- **The whole circuit lost 5 points once the stage was extracted.** With 198 fF at D the C1
+  table fell to code 0 of bank_c1, and after re-centring (fixed MIM 12.1 to 10.1 um) R' at
+  the full-power code rose from 603 to 812 ohm, so more of the tank's power went into the
+  coil's loss: pa_full gave 19.9% at tt and 16.6% at ss_hot. Removing each group of extracted
+  capacitance in turn from the stage bench at ss_hot showed where the loss sat: D 1.9 points,
+  the cascode nodes sp and sn 2.3, the gates 1.2. Fix: the two cascode fingers of each group
+  share one drain strip (gate contacts joined in poly and local interconnect), which halves
+  the drain junction at D: 155 fF at tt. The fixed MIM of bank_c1 went back up to 11.7 um
+  for the new table (R' 727 ohm). pa_full then gave 21.8 / 18.3 / 24.8 / 20.1% at tt /
+  ss_hot / ss_cold / ff_cold.
+- **VM at 0.6 VDD at ss_hot.** The NMOS side was the weak one there (D 0.28 to 1.55 V on
+  1.62 V), and the extracted wiring on gn took part of its 58 fF coupling's swing. Fix: NMOS
+  coupling MIM 5.3 to 7 um (0.1 pF). In the stage bench at ss_hot 6.2 um gave 26.2% and
+  7 um 26.7% (24.96% before); pa_full then gave 22.5 / 20.3 / 25.8 / 20.2%.
+- **Benches that read the stage's VT by device name** (bias_dac, lo_buf) failed on the
+  extracted stage, whose devices carry no names. Fix: a replica finger of each kind in the
+  bench on copies of the stage's gate and drain voltages.
