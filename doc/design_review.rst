@@ -177,8 +177,9 @@ Where each finding stands
 -------------------------
 
 The figures are from `signoff run signoff/dahpa.toml` inside `.ci/run` on a clean clone of
-commit 1cb67b0. bank_c1 and bank_c2 were simulated extracted, every other block as a
-schematic with estimated wire loads; "every corner" means tt, ss_hot, ss_cold and ff_cold.
+commit 4641f12. pa_stage, bank_c1 and bank_c2 were simulated from their extracted layouts,
+lo_buf, bias_dac, det and cmp from their schematics with estimated wire loads; "every
+corner" means tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -187,69 +188,79 @@ schematic with estimated wire loads; "every corner" means tt, ss_hot, ss_cold an
    * - ID
      - Status
    * - DR1
-     - Met on the banks extracted at every corner: efficiency 24.9 / 21.8 / 27.3 / 23.2%,
-       P_OUT -2.33 / -4.03 / -3.29 / -1.63 dBm, stage 2.34 / 1.81 / 1.72 / 2.96 mW at tt /
-       ss_hot / ss_cold / ff_cold. The stage itself is drawn but not merged, so the rows are
-       not yet judged on the extracted core. Under fixed-seed mismatch at ss_hot one sample of
-       six falls to 15.95% with VM at 1.10 V (the mismatch record, not a row of CI). The
-       waveform at ss_hot, the worst corner, shows D swinging only 0.25 to 1.53 V on 1.62 V,
-       not within 0.1 to 0.15 V of each rail as the plan asks; efficiency there fell when the
-       cascodes were added (failure notes).
+     - Met on the extracted core at every corner, with little margin at ss_hot and ff_cold:
+       efficiency 22.5 / 20.3 / 25.8 / 20.3%, P_OUT -2.97 / -4.49 / -3.83 / -2.36 dBm, stage
+       2.24 / 1.75 / 1.61 / 2.86 mW at tt / ss_hot / ss_cold / ff_cold. The drawn stage first
+       gave 19.9% at tt and 16.6% at ss_hot; shared cascode drains and a larger NMOS coupling
+       cap brought it back (failure notes). At ss_hot D swings 0.20 to 1.54 V on 1.62 V, not
+       within 0.1 to 0.15 V of each rail as the plan asks; at ff_cold it clips at VSS and peaks
+       at 2.01 V. The mismatch record predates the drawn stage.
    * - DR2
      - Met: N -0.004 / +0.008 / -0.029 / -0.012 V and P +0.005 / -0.022 / -0.085 / +0.066 V,
-       one default code (N 8, P 9).
+       one default code (N 8, P 9), read on a replica finger beside the extracted stage.
    * - DR3
-     - Drift met at every corner (-0.11 dB ss_hot, -0.27 dB ss_cold, +0.17 dB ff_cold).
-       Offset under mismatch met at three corners and missed at ff_cold (0.313 dB at the worst
-       of six samples, against the committed tt reference, so it carries that corner's drift).
+     - Met at every corner: drift -0.07 / -0.25 / +0.13 dB at ss_hot / ss_cold / ff_cold,
+       and the offset under mismatch (six samples) at most 0.210 dB against 0.3 dB, after
+       the coupling cap grew to 1.8 pF.
    * - DR4
-     - Met: acquisition to 0.5 mV in 48 / 57 / 56 / 39 ns, within the 80 ns of M = 4 cycles;
-       ripple 1.2 to 1.6 mV; first_strobe_err_db at most 0.24 dB.
+     - Met: acquisition to 0.5 mV in 40 / 52 / 51 / 27 ns, within the 80 ns of M = 4 cycles;
+       first_strobe_err_db at most 0.10 dB.
    * - DR5
-     - Met at every corner: the -8 dBm search ends 0.93 / 0.79 / 0.59 / 0.47 dB from
-       target (codes 11, 7, 9, 15), every result above the target. The envelope still rises
-       for about 100 ns after a code step (settle_err_db up to 0.86 dB at ss_cold), and with
-       K = 1 cycle the search reads it while it rises, which biases the result high.
+     - Met at every corner: the -8 dBm search ends 0.50 / 0.40 / 0.45 / 0.49 dB from target
+       (codes 10, 7, 8, 12), every result above the target. With K = 1 cycle the search
+       reads the envelope while it still rises after a code step, which biases the result
+       high.
    * - DR6
-     - Met: EN turn-on to 1 dB within 0.8 to 2.5 ns at every corner, at both EN edges.
+     - EN turn-on to 1 dB within 0.8 to 1.6 ns at every corner and edge but the first EN
+       edge at ss_cold (7.8 ns).
    * - DR7
-     - The push-pull is held inside 1.98 V by the cascodes, but both stress rows miss at
-       ff_cold in bank devices: vstress_full 1.9865 V (bank_c1 input inverter), vstress_step
+     - The push-pull is held inside 1.98 V by the cascodes, but both stress rows miss in bank
+       devices: vstress_full 1.986 V at ff_cold (bank_c1 bit-1 input inverter), vstress_step
        2.236 V at ff_cold and 2.065 V at tt (bank_c2 bit-2 input inverter at the 31 -> 0 step).
+       Lowered driver rails met both at ff_cold but broke the settle row at ss_cold and were
+       not kept (failure notes).
    * - DR8
      - Open: the model is not built.
    * - DR9
-     - Met: drift_db 0.0004 / 0.0012 / 0.0024 / 0.0001 dB.
+     - Met: drift_db 0.0014 / 0.0029 / 0.0052 / 0.0004 dB.
    * - DR10
-     - Met: lo_buf rail to rail at every corner (swing 100% of VDD), duty 46.9 to 51.5%;
-       P_OUT at ss_cold -3.29 dBm (was -10.4), VM 0.86 to 1.07 V.
+     - Met: lo_buf rail to rail at every corner (N swing at least 95.1% of VDD at ss_cold),
+       duty 45.7 to 52.1%, P_OUT at ss_cold -3.83 dBm (was -10.4), VM 0.86 to 1.06 V.
    * - DR11
      - Closed by this file.
    * - DR12
      - Met: input-referred noise 129 / 142 / 119 / 123 uV (.noise estimate), against 167 uV,
        a third of the 0.5 mV that the last -8 dBm decisions ask for.
    * - DR13
-     - Printed: the buffer draws 4.1 mW at tt (3.2 to 5.0 mW over the corners), so P_OUT over
-       total power is 7.6 to 9.3%. The total, 6.64 mW at tt, meets the 8 mW row.
+     - Printed: the buffer draws 4.4 mW at tt (3.4 to 5.3 mW over the corners), so P_OUT over
+       total power is 6.7 to 8.1%. The total, 6.81 mW at tt, meets the 8 mW row.
    * - DR14
-     - Met for the stage: en_settle at the second EN edge (back high at C2 = 31) is 0.8 to
-       1.2 ns, VM moves 71 to 147 mV; the worst stress in the run is now in bank_c2 (DR7).
+     - Met for the stage: en2_settle at the second EN edge (back high at C2 = 31) is 0.4 to
+       1.6 ns, VM moves 114 to 137 mV; the worst stress in the run is in bank_c2 (DR7).
    * - DR15
-     - Common duty at the gates met at every corner (49.5 to 51.7%). Dead time missed at tt
-       (-2.0 / -0.2 ps) and ff_cold (-2.9 / -5.8 ps), met at ss_hot and ss_cold; four sizings
-       are recorded in the failure notes.
+     - Common duty at the gates met at every corner (49.6 to 52.0%). Dead time missed at
+       ss_hot and ss_cold (rising edge, 11.5 and 20.4 ps) and at tt and ff_cold (falling edge,
+       -5.2 and -11.9 ps); four sizings are recorded in the failure notes.
    * - DR16
-     - No rail-gated cascode: the cascode gates sit at 0.083 and 0.917 of VDDPA. The C1 table
-       keeps 3 codes of headroom at the top and 7 at the bottom on the extracted banks.
+     - No rail-gated cascode: the cascode gates sit at 0.083 and 0.917 of VDDPA. The C1 table,
+       from the extracted banks and the extracted stage's 155.6 fF at D, keeps 11 codes of
+       headroom at the top and 5 at the bottom.
    * - DR17
-     - D still passes the rails at ff_cold (-0.07 to 2.07 V at both codes), and the cascodes
+     - D still passes the rails at ff_cold (-0.08 to 2.07 V at both codes), and the cascodes
        keep it off the push-pull devices; the worst stress across the code steps is in bank_c2.
    * - SR1
-     - bank_c1 and bank_c2 are simulated extracted in every whole-circuit bench; pa_stage is
-       drawn and LVS-clean in its own configuration but not merged, so the extracted rows still
-       stand open for it.
+     - Closed for the core: pa_stage, bank_c1 and bank_c2 are simulated extracted in every
+       whole-circuit bench, and each passes DRC, LVS and its own row in a configuration of
+       kind analog. signoff labels the whole-circuit figures "on the schematic" because lo_buf,
+       bias_dac, det and cmp stay schematics by the plan.
    * - SR2
      - Met: one committed VREF - VCM per level in benches/levels.inc, re-derived at tt when the
-       detector changed.
+       detector's coupling cap changed.
    * - SR3
      - Met for the stage (en_settle at both EN edges); see DR7 for the bank devices.
+
+The detector's sinks now hang from a self-biased beta multiplier with a start-up circuit,
+which changes the architecture's statement that no bias has a second stable state. Its
+start-up is shown at every corner by the rows det_startup, det_sink and det_startup_off
+(start-up within 45 to 73 ns against 120 ns), but the design review has not covered the
+change; signoff/pending lists it.

@@ -31,7 +31,7 @@ def main(argv):
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("P_OUT per LO cycle (dBm)")
     ax.set_title("EN on at 20 ns, C2 0 -> 31 at 220 ns, EN low 420 to 520 ns, C2 31 -> 0 at 720 ns", fontsize=9)
-    ax.text(0.01, 0.02, f"tt, banks extracted, other blocks schematic; {run}", transform=ax.transAxes, fontsize=7)
+    ax.text(0.01, 0.02, f"tt, pa_stage and banks extracted, other blocks schematic; {run}", transform=ax.transAxes, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig("doc/img/envelope_steps.png")
@@ -53,7 +53,7 @@ def main(argv):
     axs[2].set_ylabel("P_OUT (dBm)")
     axs[2].set_xlabel("time (ns)")
     axs[0].set_title("-8 dBm start-up calibration: transistors with the logic", fontsize=9)
-    axs[2].text(0.01, 0.04, f"tt, banks extracted, other blocks schematic; {run}", transform=axs[2].transAxes, fontsize=7)
+    axs[2].text(0.01, 0.04, f"tt, pa_stage and banks extracted, other blocks schematic; {run}", transform=axs[2].transAxes, fontsize=7)
     for a in axs:
         a.grid(alpha=0.3)
     fig.tight_layout()

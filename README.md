@@ -47,68 +47,73 @@ the FFT measurement is in `meas/`.
 ## Results
 
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 1cb67b0
-on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold. In those runs
-bank_c1 and bank_c2 were simulated from their extracted layouts and every other block from
-its schematic with junction areas and estimated wire loads; signoff marks a figure "on the
-schematic" as long as any block of the run is one. The first sixteen rows are the
-specification's, the rest the project's own. The rows that the specification judges on the
-extracted core (efficiency and full-power P_OUT) are not signed off until pa_stage is
-simulated extracted too.
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 4641f12
+on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold. In those runs the
+core (pa_stage, bank_c1 and bank_c2) was simulated from its extracted layout, and lo_buf,
+bias_dac, det and cmp from their schematics with junction areas and estimated wire loads,
+as the plan keeps them; signoff marks a figure "on the schematic" as long as any block of
+the run is one. The first sixteen rows are the specification's, the rest the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 21.815 | % | ss_hot | 21.815 | 27.319 | met on the schematic |
-| P_OUT into 50 ohm at the full-power code | at least -6 | -4.0283 | dBm | ss_hot | -4.0283 | -1.6275 | met on the schematic |
-| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.177 | dB | ff_cold | 10.177 | 10.541 | met on the schematic |
+| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 20.26 | % | ff_cold | 20.26 | 25.785 | met on the schematic |
+| P_OUT into 50 ohm at the full-power code | at least -6 | -4.4902 | dBm | ss_hot | -4.4902 | -2.3643 | met on the schematic |
+| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.16 | dB | ff_cold | 10.16 | 10.647 | met on the schematic |
 | Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 |  | dB |  |  |  | not measured |
-| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.85968 | dB | ss_cold | 0.083638 | 0.85968 | met on the schematic |
-| Total supply power at the full-power code | at most 8 | 6.6432 | mW | tt | 6.6432 | 6.6432 | met on the schematic |
+| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.2024 | dB | ss_cold | 0.052606 | 0.2024 | met on the schematic |
+| Total supply power at the full-power code | at most 8 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
 | Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 |  | dB |  |  |  | not measured |
-| Second harmonic at the full-power code | at most -30 | -20.377 | dBc | ss_hot | -23.708 | -20.377 | missed on the schematic (stretch) |
-| Third harmonic at the full-power code | at most -30 | -17.46 | dBc | ff_cold | -26.913 | -17.46 | missed on the schematic (stretch) |
+| Second harmonic at the full-power code | at most -30 | -20.05 | dBc | ss_hot | -23.258 | -20.05 | missed on the schematic (stretch) |
+| Third harmonic at the full-power code | at most -30 | -17.209 | dBc | ff_cold | -26.685 | -17.209 | missed on the schematic (stretch) |
 | Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 |  | dB |  |  |  | not measured (stretch) |
-| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.92966 | dB | tt | 0.92966 | 0.92966 | met on the schematic |
-| The same calibration on transistors at every corner | at most 1.5 | 0.92966 | dB | tt | 0.46885 | 0.92966 | met on the schematic |
+| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.50241 | dB | tt | 0.50241 | 0.50241 | met on the schematic |
+| The same calibration on transistors at every corner | at most 1.5 | 0.50241 | dB | tt | 0.3966 | 0.50241 | met on the schematic |
 | Self-checking bench of the calibration logic around the PA model: failed checks | at most 0 |  | checks |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9865 | V | ff_cold | 1.6254 | 1.9865 | missed on the schematic |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2361 | V | ff_cold | 1.8889 | 2.2361 | missed on the schematic |
-| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.0024043 | dB | ss_cold | 0.00011032 | 0.0024043 | met on the schematic |
-| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.028629 | V | ss_cold | -0.028629 | 0.0084156 | met on the schematic |
-| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.085258 | V | ss_cold | -0.085258 | 0.065683 | met on the schematic |
-| LO buffer N drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 46.876 | % | ss_hot | 46.876 | 49.318 | met on the schematic |
-| LO buffer P drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 51.515 | % | ss_cold | 50.459 | 51.515 | met on the schematic |
-| LO buffer N drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9862 | V | ff_cold | 1.6254 | 1.9862 | missed on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2361 | V | ff_cold | 1.889 | 2.2361 | missed on the schematic |
+| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.0051836 | dB | ss_cold | 0.00044247 | 0.0051836 | met on the schematic |
+| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.028621 | V | ss_cold | -0.028621 | 0.008423 | met on the schematic |
+| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.084997 | V | ss_cold | -0.084997 | 0.066331 | met on the schematic |
+| LO buffer N drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 45.684 | % | ss_hot | 45.684 | 49.566 | met on the schematic |
+| LO buffer P drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 52.062 | % | ss_cold | 50.659 | 52.062 | met on the schematic |
+| LO buffer N drive output: swing between the rails | at least 95 | 95.07 | % of VDD | ss_cold | 95.07 | 100 | met on the schematic |
 | LO buffer P drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
-| Common duty at the stage gates: mean of the NMOS on-window and the PMOS off-window | at least 48, at most 52 | 51.726 | % | ss_cold | 49.478 | 51.726 | met on the schematic |
-| Dead time at the stage gates, PMOS off to NMOS on (negative: both conduct) | at least 0, at most 10 | -2.93 | ps | ff_cold | -2.93 | 7.06 | missed on the schematic |
-| Dead time at the stage gates, NMOS off to PMOS on (negative: both conduct) | at least 0, at most 10 | -5.75 | ps | ff_cold | -5.75 | 9.54 | missed on the schematic |
-| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.26978 | dB | ss_cold | -0.26978 | 0.17043 | met on the schematic |
-| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 56.915 | ns | ss_hot | 38.878 | 56.915 | met on the schematic |
-| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3949 | ns | ss_hot | 0.2625 | 0.3949 | met on the schematic |
+| Common duty at the stage gates: mean of the NMOS on-window and the PMOS off-window | at least 48, at most 52 | 51.968 | % | ss_cold | 49.561 | 51.968 | met on the schematic |
+| Dead time at the stage gates, PMOS off to NMOS on (negative: both conduct) | at least 0, at most 10 | 20.43 | ps | ss_cold | 4.29 | 20.43 | missed on the schematic |
+| Dead time at the stage gates, NMOS off to PMOS on (negative: both conduct) | at least 0, at most 10 | -11.92 | ps | ff_cold | -11.92 | 9.99 | missed on the schematic |
+| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.24751 | dB | ss_cold | -0.24751 | 0.1301 | met on the schematic |
+| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 52.007 | ns | ss_hot | 27.004 | 52.007 | met on the schematic |
+| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3954 | ns | ss_hot | 0.2626 | 0.3954 | met on the schematic |
 | Right decisions of four: +-0.5 mV and +-2 mV through the detector | at least 4 | 4 | decisions | tt | 4 | 4 | met on the schematic |
-| Shift of the -8 dBm flip point under mismatch, det and cmp together, with the committed tt reference: the offsets' budget line. The bench turns its offset_mv into dB through the held slope, 20 log10(1 - offset / (slope x 125.9 mV)), so 0.3 dB is about 2 mV at tt. Away from tt the figure also carries the corner's drift | at least -0.3, at most 0.3 | 0.3133 | dB | ff_cold sample 2 | -0.28025 | 0.3133 | missed on the schematic |
-| Input-referred rms noise of det and the comparator's preamplifier, a .noise estimate of a clocked circuit: at most a third of the 0.5 mV that the last -8 dBm decisions ask for, so such a decision is wrong less than 0.14% of the time | at most 167 | 142.11 | uV | ss_hot | 118.92 | 142.11 | met on the schematic |
+| Shift of the -8 dBm flip point under mismatch, det and cmp together, with the committed tt reference: the offsets' budget line. The bench turns its offset_mv into dB through the held slope, 20 log10(1 - offset / (slope x 125.9 mV)), so 0.3 dB is about 2 mV at tt. Away from tt the figure also carries the corner's drift | at least -0.3, at most 0.3 | 0.21033 | dB | ff_cold sample 1 | -0.2079 | 0.21033 | met on the schematic |
+| Input-referred rms noise of det and the comparator's preamplifier, a .noise estimate of a clocked circuit: at most a third of the 0.5 mV that the last -8 dBm decisions ask for, so such a decision is wrong less than 0.14% of the time | at most 167 | 141.86 | uV | ss_hot | 118.69 | 141.86 | met on the schematic |
+| Worst start-up of the detector's sink bias, until its current stays within 10% of its final value: a 10 us supply ramp from zero, EN rising with the supply up, and the loop at zero current with EN high. The logic holds det_en high for N_START = 8 cycles (160 ns) before its first reset | at most 120 | 72.587 | ns | ff_cold | 44.736 | 72.587 | met on the schematic |
+| Least settled current of one detector sink unit over the three starts, against 2.5 uA by design: acquisition, droop and the replica's temperature term rest on it | at least 1.8, at most 3.5 | 2.147 | uA | ss_cold | 2.147 | 2.9105 | met on the schematic |
+| Largest current of the start-up device after the three starts, under 0.4% of a 2.5 uA branch, so that it does not load the loop | at most 10 | 0.00070931 | nA | ss_hot | 7.7676e-06 | 0.00070931 | met on the schematic |
 
-The two drawn banks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction and
-one row each, extracted, same run):
+The three drawn blocks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction
+and one row each, extracted, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest step of the series C1 between successive codes over the mean step, with bank_c2, the detector input and 50 ohm at OUT | at least 0.5 | 0.5367 | LSB | ff_cold | 0.5367 | 0.87549 | met |
+| Smallest step of the series C1 between successive codes over the mean step, with bank_c2, the detector input and 50 ohm at OUT | at least 0.5 | 0.53739 | LSB | ff_cold | 0.53739 | 0.87545 | met |
 | Smallest step of C2 between successive codes over the mean step, loaded by bank_c1, the detector input and 50 ohm | at least 0.5 | 0.94591 | LSB | ff_cold | 0.94591 | 0.95736 | met |
+| Stage drain efficiency into the full-power network: P_OUT over the stage's supply power | at least 20 | 26.723 | % | ss_hot | 26.723 | 31.115 | met |
 
-At the typical corner (same run): P_OUT -2.33 dBm at the full-power code, drain efficiency
-24.9%, total supply 6.64 mW (buffer 4.12 mW, stage 2.34 mW); span 10.5 dB; the -8 dBm
-calibration on transistors with the logic ends at code 11 and -7.07 dBm.
+At the typical corner (same run, core extracted): P_OUT -2.97 dBm at the full-power code,
+drain efficiency 22.5%, total supply 6.81 mW (buffer 4.38 mW, stage 2.24 mW); span 10.6 dB;
+the -8 dBm calibration on transistors with the logic ends at code 10 and -7.50 dBm. The
+extracted stage puts 155.6 fF on D at tt and about 195 fF at ff_cold (`signoff sim
+signoff/pa_stage.toml pa_stage_cd`), inside the plan's 0.2 pF budget.
 
 Plots (drawn by scripts/plots.py from the raw files of pa_step and cal_xtor at tt in the same
-run, banks extracted): doc/img/envelope_steps.png (output envelope through both EN edges and
+run, core extracted): doc/img/envelope_steps.png (output envelope through both EN edges and
 both full-range code steps) and doc/img/calibration.png (the -8 dBm search on transistors
-with the logic). Layouts: doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`).
+with the logic). Layouts: doc/img/pa_stage.png, doc/img/bank_c1.png and doc/img/bank_c2.png
+(`make layout-png`).
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 

@@ -16,6 +16,8 @@ below come from `make crossings` (`signoff sim crossings/dahpa.toml lo_buf pa_st
 banks det cmp pa_full --corner ff_hot_low,ss_passlow,ff_passhigh`) on a clean clone of commit
 1cb67b0, run once on 2026-12-21. bank_c1 and bank_c2 were simulated extracted, every other
 block as a schematic.
+Since then the output stage has been drawn and is simulated extracted, and the detector's
+bias and coupling have changed; these runs have not been repeated on that design.
 
 ## Results
 

@@ -6,6 +6,8 @@ and at ss_hot, the corner with the least efficiency and P_OUT in CI. The figures
 a clean clone of commit 1cb67b0, run once on 2026-12-21. bank_c1 and bank_c2 were simulated
 extracted, every other block as a schematic. The first line of each corner is the run
 without mismatch.
+Since then the output stage has been drawn and is simulated extracted, and the detector's
+bias and coupling have changed; these runs have not been repeated on that design.
 
 | Run | P_OUT (dBm) | Efficiency (%) | Stage (mW) | VM (V) | H2 (dBc) | H3 (dBc) |
 |---|---|---|---|---|---|---|
