@@ -194,7 +194,9 @@ corner" means tt, ss_hot, ss_cold and ff_cold.
        gave 19.9% at tt and 16.6% at ss_hot; shared cascode drains and a larger NMOS coupling
        cap brought it back (failure notes). At ss_hot D swings 0.20 to 1.54 V on 1.62 V, not
        within 0.1 to 0.15 V of each rail as the plan asks; at ff_cold it clips at VSS and peaks
-       at 2.01 V. The mismatch record predates the drawn stage.
+       at 2.01 V. Under fixed-seed mismatch at ss_hot three of six samples fall below 20%
+       (down to 16.1%), and at the crossing ff_hot_low the nominal run gives 19.4%; neither is
+       a row of CI (mismatch and crossing records).
    * - DR2
      - Met: N -0.004 / +0.008 / -0.029 / -0.012 V and P +0.005 / -0.022 / -0.085 / +0.066 V,
        one default code (N 8, P 9), read on a replica finger beside the extracted stage.

@@ -13,44 +13,51 @@ signoff/, so CI does not run it):
 
 Slow devices at 1.62 V and 0 C with high passives is ss_cold, which CI runs. The figures
 below come from `make crossings` (`signoff sim crossings/dahpa.toml lo_buf pa_stage bias_dac
-banks det cmp pa_full --corner ff_hot_low,ss_passlow,ff_passhigh`) on a clean clone of commit
-1cb67b0, run once on 2026-12-21. bank_c1 and bank_c2 were simulated extracted, every other
-block as a schematic.
-Since then the output stage has been drawn and is simulated extracted, and the detector's
-bias and coupling have changed; these runs have not been repeated on that design.
+banks det cmp pa_full --corner ff_hot_low,ss_passlow,ff_passhigh`), run once on 2026-12-21 in
+the work tree of commit c8a25cc, whose circuits are those of the CI run in the README. pa_stage,
+bank_c1 and bank_c2 were simulated extracted, every other block as a schematic. An earlier run
+on commit 1cb67b0, before the stage was drawn, is summarised at the end.
 
 ## Results
 
 | Row | Limit | ff_hot_low | ss_passlow | ff_passhigh |
 |---|---|---|---|---|
-| eff_full (%) | >= 20 | 21.8 | 25.1 | 26.6 |
-| pout_full (dBm) | >= -6 | -4.53 | -4.62 | -0.05 |
-| ptotal (mW) | <= 8, typical corner only | 5.12 | 4.66 | 9.00 |
-| vstress_full (V) | <= 1.98 | 1.625 | 1.625 | **1.988** |
-| drift_full (dB) | <= 0.05 | 0.0003 | 0.0008 | 0.0003 |
-| h2 / h3 (dBc), stretch | <= -30 | -18.4 / -23.6 | -21.4 / -23.5 | -21.3 / -18.7 |
+| eff_full (%) | >= 20 | **19.4** | 23.7 | 23.7 |
+| pout_full (dBm) | >= -6 | -5.13 | -5.29 | -0.72 |
+| ptotal (mW) | <= 8, typical corner only | 5.30 | 4.73 | 9.20 |
+| vstress_full (V) | <= 1.98 | 1.625 | 1.625 | **1.987** |
+| drift_full (dB) | <= 0.05 | 0.0011 | 0.0019 | 0.0012 |
+| h2 / h3 (dBc), stretch | <= -30 | -18.2 / -23.5 | -21.7 / -23.4 | -20.9 / -18.8 |
 | bias_vt_n / bias_vt_p (V) | +-0.1 | -0.014 / +0.078 | -0.012 / -0.070 | -0.033 / +0.047 |
-| lo_buf duty N / P (%) | 45 to 55 | 47.7 / 50.8 | 48.2 / 51.7 | 49.6 / 50.3 |
-| lo_buf swing N / P (% of VDD) | >= 95 | 100 / 100 | 100 / 100 | 100 / 100 |
-| drive_duty (%) | 48 to 52 | 48.5 | **52.2** | 49.4 |
-| drive_dead_rise / fall (ps) | 0 to 10 | **-3.5 / -2.2** | 3.6 / 6.8 | **-1.1 / -5.3** |
-| det_drift (dB) | +-0.45 | 0.302 | 0.079 | -0.177 |
-| det_acq (ns) | <= 80 | 45.4 | 42.6 | 50.4 |
-| cmp_decide (ns) / cmp_sign | <= 10 / 4 | 0.315 / 4 | 0.345 / 4 | 0.261 / 4 |
+| lo_buf duty N / P (%) | 45 to 55 | 47.7 / 51.2 | 46.8 / 52.2 | 49.7 / 50.5 |
+| lo_buf swing N / P (% of VDD) | >= 95 | 100 / 100 | 97 / 100 | 100 / 100 |
+| drive_duty (%) | 48 to 52 | 48.6 | **52.4** | 49.5 |
+| drive_dead_rise / fall (ps) | 0 to 10 | **5.6 / -8.7** | **17.3 / 5.8** | **6.1 / -10.7** |
+| det_drift (dB) | +-0.45 | 0.281 | 0.035 | -0.156 |
+| det_acq (ns) | <= 80 | 37.2 | 37.2 | 42.6 |
+| cmp_decide (ns) / cmp_sign | <= 10 / 4 | 0.315 / 4 | 0.345 / 4 | 0.262 / 4 |
 
-The pa_stage bench (lo_buf, pa_stage and both DACs into the full-power network) gave 27.9,
-32.4 and 29.9% with the buffer drawing 3.3, 3.1 and 5.1 mW.
+The pa_stage bench (lo_buf, the extracted pa_stage and both DACs into the full-power
+network) gave 27.8, 34.0 and 29.3% with the buffer drawing 3.5, 3.3 and 5.4 mW.
 
 ## What the crossings show
 
-- Every block keeps working at the three crossings, and every row of the specification that
-  CI judges at these corners holds there except the project's stress and drive-timing rows.
-- ff_passhigh is the only corner where the total supply passes 8 mW (9.0 mW, 5.1 mW of it in
+- Every block keeps working at the three crossings. The headline row does not hold at all of
+  them: at ff_hot_low (fast devices, 1.62 V, 70 C, low passives) the efficiency is 19.4%
+  against 20%, with P_OUT at -5.13 dBm. Its cause has not been traced; it is not mended, and
+  signoff/pending lists it under crossings.
+- ff_passhigh is the only corner where the total supply passes 8 mW (9.2 mW, 5.4 mW of it in
   the buffer). The specification bounds the total at the typical corner only, so this is no
   miss, but it is the largest total seen.
-- vstress_full at ff_passhigh (1.988 V) is the Vgd of bank_c1's bit-0 input inverter, the same
+- vstress_full at ff_passhigh (1.987 V) is the Vgd of bank_c1's bit-0 input inverter, the same
   mechanism as at ff_cold, and stays listed under vstress_full.
-- The dead-time rows miss at ff_hot_low and ff_passhigh as at tt and ff_cold. drive_duty
-  misses at ss_passlow (52.2% against 52%); its cause has not been traced. Both are listed
-  in signoff/pending.
-- det_drift reaches 0.30 dB at ff_hot_low, inside its 0.45 dB line.
+- One dead-time row misses at each crossing (rising edge 17.3 ps at ss_passlow, falling edge
+  -8.7 and -10.7 ps at the fast ones), as at the corners of CI, and drive_duty misses at
+  ss_passlow (52.4% against 52%; CI's worst is 51.97% at ss_cold). signoff/pending lists
+  them under the dead-time rows and under crossings.
+- det_drift reaches 0.28 dB at ff_hot_low, inside its 0.45 dB line.
+
+The earlier run on commit 1cb67b0 (stage as a schematic, the detector before its start-up
+and offset changes) gave 21.8, 25.1 and 26.6% efficiency, vstress_full 1.988 V at
+ff_passhigh, drive_duty 52.2% at ss_passlow and dead times of -3.5 / -2.2 ps at ff_hot_low
+and -1.1 / -5.3 ps at ff_passhigh.
