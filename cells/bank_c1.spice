@@ -11,7 +11,7 @@ XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=251   $ VH = 0.42 VDD
 XMCG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VG: gate charge of all switches dips it < 50 mV
 XMCH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VH
 * FIXED PART
-XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7   $ set on the extracted banks and the extracted stage (155 fF at D): the C1 table keeps codes free at both ends
+XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7   $ set on the extracted banks and the extracted stage (155 fF at D): the C1 table keeps 11 codes free above, 5 below
 * BIT 4
 XC4_0 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 2.1 um: the drawn bottom-plate nets couple a few fF a bit, so the MSB step needs this LSB to stay above 0.5 LSB
 XC4_1 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
