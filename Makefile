@@ -1,6 +1,8 @@
 # DAHPA: 2.4 GHz push-pull PA with tapped-capacitor level control, SKY130.
 #   make typ    pa_full at the typical corner: P_OUT, efficiency, harmonics (schematic)
-#   make cal    cal_xtor at the typical corner: the -8 dBm calibration on transistors + logic
+#   make cal    the -8 dBm calibration on transistors with the logic at tt (cal_xtor), then all
+#               three levels on the model at every corner and mismatch sample (cal_model)
+#   make model  fit the envelope model at every corner; make compare: the model against transistors
 #   make test   what CI runs: the measurement's tests, then signoff on every configuration
 #   make table  regenerate the C1 table from the extracted banks and stage at tt (rtl/c1_table.svh)
 #   make layout draw pa_stage, bank_c1 and bank_c2 in Magic (build/layout); make extract extracts them
@@ -12,9 +14,11 @@ STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
 VVP      := build/cosim/dahpa_cosim.vvp
 RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
 LAYOUTS  := build/layout/bank_c1.gds build/layout/bank_c2.gds build/layout/pa_stage.gds
+OSDI     := build/model/dahpa_env.osdi
+CORNERS  := tt,ss_hot,ss_cold,ff_cold
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps build typ cal test pytest signoff table crossings mismatch clean layout extract layout-png
+.PHONY: all deps build typ cal model compare ook logic flow test pytest signoff table crossings mismatch datasheet clean layout extract layout-png
 
 all: build
 
@@ -24,7 +28,11 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 
-build: deps $(VVP) $(STRESS) $(LAYOUTS)
+build: deps $(VVP) $(OSDI) $(STRESS) $(LAYOUTS)
+
+$(OSDI): model/dahpa_env.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
@@ -57,6 +65,24 @@ typ: build
 
 cal: build
 	signoff sim signoff/dahpa.toml cal_xtor --corner tt
+	signoff sim signoff/dahpa.toml cal_model --corner $(CORNERS)
+
+model: build
+	signoff sim signoff/dahpa.toml model_fit --corner $(CORNERS)
+
+compare: build
+	signoff sim signoff/dahpa.toml model_check --corner $(CORNERS)
+
+ook: build
+	signoff sim signoff/dahpa.toml ook_model --corner tt
+
+# the logic's bench and reset test by hand, into build/logic (TABLE=FILE in place of the model's PA table)
+logic: deps
+	$(PYTHON) tb/logic.py $(if $(TABLE),--table $(TABLE))
+
+# the logic through the stock OpenROAD flow (sky130hd, slow and fast corners) by hand, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -86,6 +112,12 @@ crossings: build
 
 mismatch: build
 	signoff sim mismatch/dahpa.toml pa_full --corner tt,ss_hot
+
+# doc/datasheet.md and its plots from a sign-off run folder (RUN=FOLDER for another run)
+RUN ?= build/signoff/dahpa
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py $(RUN) --out doc/datasheet.md
+	$(PYTHON) scripts/datasheet_plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
-bank_c1: series C1 at every code, between the drive at D and bank_c2, the detector's input and 50 ohm, AC at 2.44 GHz
-* OUT is held at AC ground, so the current that leaves the bank at OUT over the drive gives the series arm
+bank_c1 series capacitance at every code, AC at 2.44 GHz
 
 VDD vdd 0 {vdd}
 VD d 0 dc {vdd/2} ac 1
@@ -13,7 +12,7 @@ VB10 b10 0 dc 0
 RLOAD out 0 50
 VOH out 0 dc 0 ac 0
 
-* the detector's load at OUT: its coupling cap in series with the follower gate, with its bottom plate
+* detector load at OUT (coupling cap in series with the follower gate, with its bottom plate)
 XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 XC2 vdd 0 out b24 b23 b22 b21 b20 bank_c2
@@ -44,6 +43,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   alter vb13 dc = $&bit3
   alter vb14 dc = $&bit4
   ac lin 1 2.44e9 2.44e9
+* OUT is held at AC ground, so the current out of the bank at OUT over the drive is the series arm
   let y = i(v1o)/v(d)
   let cff = 1e15*imag(y)/(2*pi*2.44e9)
   let step = cff - $cprev
@@ -56,7 +56,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   end
   destroy
 end
-* smallest step over the mean step: 1 for an exact binary bank, below 0 if not monotonic
+* smallest step over the mean step, 1 for an exact binary bank and below 0 if not monotonic
 let lsb = ($cprev - $cfirst)/31
 let step_lsb = $minstep/lsb
 echo "c1_min_ff = $cfirst"

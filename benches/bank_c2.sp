@@ -1,4 +1,4 @@
-bank_c2: C2 at every code, loaded by bank_c1, the detector's input and 50 ohm, AC at 2.44 GHz
+bank_c2 capacitance at every code, AC at 2.44 GHz
 .include benches/codes.inc
 .func bit(c, b) {floor(c/pow(2,b)) - 2*floor(c/pow(2,b+1))}
 
@@ -13,10 +13,10 @@ VB11 b11 0 {vdd*bit(c1_full,1)}
 VB10 b10 0 {vdd*bit(c1_full,0)}
 RLOAD out 0 50
 
-* the detector's load at OUT: its coupling cap in series with the follower gate, with its bottom plate
+* detector load at OUT (coupling cap in series with the follower gate, with its bottom plate)
 XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
-* the bank, through a 0 V source that reads its current
+* bank under test, its current read by V2O
 V2O out o2 0
 XC2 vdd 0 o2 b24 b23 b22 b21 b20 bank_c2
 VB24 b24 0 dc 0
@@ -58,7 +58,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   end
   destroy
 end
-* smallest step over the mean step: 1 for an exact binary bank, below 0 if not monotonic
+* smallest step over the mean step, 1 for an exact binary bank and below 0 if not monotonic
 let lsb = ($cprev - $cfirst)/31
 let step_lsb = $minstep/lsb
 echo "c2_min_ff = $cfirst"

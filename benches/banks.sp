@@ -1,10 +1,8 @@
-DAHPA banks: C and ESR of bank_c1 and bank_c2 at every code, AC at 2.44 GHz
-* bank_c2 one-port at OUT; bank_c1 two-port, its series arm from -Y21 and its shunts at D and OUT from
-* Y11 + Y21 and Y22 + Y21. scripts/c1_table.py reads the printed figures.
+Capacitance and ESR of bank_c1 and bank_c2 at every code, AC at 2.44 GHz
 
 VDD vdd 0 {vdd}
 
-* bank_c2
+* bank_c2, one-port at OUT
 VO2 o2 0 dc 0 ac 1
 XC2 vdd 0 o2 b24 b23 b22 b21 b20 bank_c2
 VB24 b24 0 dc 0
@@ -13,7 +11,7 @@ VB22 b22 0 dc 0
 VB21 b21 0 dc 0
 VB20 b20 0 dc 0
 
-* bank_c1
+* bank_c1, two-port
 VD1 d1 0 dc {vdd/2} ac 1
 VO1 o1 0 dc 0 ac 0
 XC1 vdd 0 d1 o1 b14 b13 b12 b11 b10 bank_c1
@@ -47,7 +45,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   alter vb12 dc = $&bit2
   alter vb13 dc = $&bit3
   alter vb14 dc = $&bit4
-* pass 1: D of bank_c1 and OUT of bank_c2 driven
+* pass 1 with D of bank_c1 and OUT of bank_c2 driven
   alter vd1 acmag = 1
   alter vo1 acmag = 0
   ac lin 1 2.44e9 2.44e9
@@ -72,7 +70,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   set dsh = "$&dsh"
   let y21i = imag(y21)
   set y21i = "$&y21i"
-* pass 2: OUT of bank_c1 driven, D held
+* pass 2 with OUT of bank_c1 driven and D held
   alter vd1 acmag = 0
   alter vo1 acmag = 1
   ac lin 1 2.44e9 2.44e9
@@ -80,6 +78,7 @@ foreach cs 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 
   let y22 = -i(vo1)
   let osh = 1e15*(imag(y22) + $y21i)/w
   let oshg = 1e6*(real(y22) + $y21g)
+* scripts/c1_table.py reads these names
   echo "c2_code{$cs}_ff = $c2ff"
   echo "c2_code{$cs}_esr_ohm = $c2esr"
   echo "c1_code{$cs}_ff = $c1ff"

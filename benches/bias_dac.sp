@@ -1,4 +1,4 @@
-bias_dac bench: both DACs at their default codes into the pa_stage they bias
+Both bias DACs at their default codes into pa_stage
 .include benches/levels.inc
 .param ncode={nb_default} pcode={pb_default}
 
@@ -27,8 +27,8 @@ xdp vddp 0 0 vddp pb3 pb2 pb1 pb0 vbp bias_dac
 xs vdd 0 in in en vbn vbp d pa_stage
 
 * REPLICA FINGERS
-* one push-pull finger of each kind on copies of the stage's own gate and drain voltages: their
-* VT is the stage's, with the stage as schematic or extracted (whose devices carry no names)
+* One finger of each kind runs on copies of the stage's own gate and drain voltages, so their VT
+* is the stage's whether the stage is the schematic or extracted (whose devices carry no names).
 ergn rgn 0 xs.gn 0 1
 ersn rsn 0 xs.sn 0 1
 xrn rsn rgn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,7 +55,7 @@ echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "idac_n_ua = $&idac_n_ua"
 echo "idac_p_ua = $&idac_p_ua"
-* span ends: all bits low, then all high
+* span ends, all bits low and then all high
 alter vnb3 dc = 0
 alter vnb2 dc = 0
 alter vnb1 dc = 0

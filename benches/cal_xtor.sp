@@ -1,4 +1,4 @@
-cal_xtor: the whole DAHPA on transistors with its logic, -8 dBm start-up calibration
+DAHPA -8 dBm start-up calibration on transistors with its logic
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
@@ -24,7 +24,7 @@ RCM vcm_s vcm 1k
 VREF vref_s 0 PWL(0 0 20n {vcm + vref_m8})
 RREF vref_s vref 1k
 
-* the bench's logic inputs: 50 MHz clock, reset, start, level -8 dBm, tx on at -8 dBm
+* logic inputs (50 MHz clock, reset, start, level -8 dBm, tx on at -8 dBm)
 VCLK clk_s 0 PULSE(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
 RCLK clk_s clk 100
 VRST rst_s 0 PWL(0 0 30n 0 30.05n {vdd})
@@ -36,11 +36,11 @@ VHI hi 0 {vdd}
 .model abr adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
 .model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
 + t_rise=50p t_fall=50p)
-* ngspice tightens trtol to 1 whenever XSPICE devices are present; here they are the
-* logic's pins alone, which move on 20 ns clock edges, so the analog default (7) is kept.
+* ngspice tightens trtol to 1 whenever XSPICE devices are present. Here they are only the
+* logic's pins, which move on 20 ns clock edges, so the analog default of 7 is kept.
 .option xtrtol=7
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dahpa_cosim.vvp"]
-* d_cosim maps vectors MSB first: din[14] ... din[0], dout[15] ... dout[0] (rtl/dahpa_cosim.sv)
+* d_cosim maps vectors MSB first (din[14] to din[0], dout[15] to dout[0] of rtl/dahpa_cosim.sv)
 *      cmp  shape_code[4:0]  shape_en tx_level[1:0] tx_en cal_level[1:0] cal_start rst_n clk
 ain [cmp   0 0 0 0 0         0        hi 0          hi    hi 0           cal_start rst_n clk]
 +   [d_cmp d_s4 d_s3 d_s2 d_s1 d_s0 d_se d_tl1 d_tl0 d_tx d_cl1 d_cl0 d_st d_rst d_clk] abr

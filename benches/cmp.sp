@@ -1,4 +1,4 @@
-cmp: StrongARM comparator driven by the detector, 50 MHz strobe
+StrongARM comparator driven by the detector, 50 MHz strobe
 .include benches/levels.inc
 .csparam vcm={vcm}
 
@@ -9,7 +9,7 @@ Vddc vddc 0 {vdd}
 * REFERENCES AND CONTROLS
 Vcm vcm0 0 {vcm}
 Rcm vcm0 vcm 1k
-* segment times of VREF; the levels are set in the control block
+* VREF segment times, the levels set in the control block
 Vref vref0 0 pwl(0 {vcm} 95n {vcm} 95.1n {vcm} 195n {vcm} 195.1n {vcm}
 + 295n {vcm} 295.1n {vcm} 395n {vcm} 395.1n {vcm} 500n {vcm})
 Rref vref0 vref 1k
@@ -44,8 +44,9 @@ let s2 = vcm + (off0 + 0.5e-3)/g
 let s3 = vcm + (off0 - 2e-3)/g
 alter @vref[pwl] = [ 0 $&s0 95n $&s0 95.1n $&s1 195n $&s1 195.1n $&s2 295n $&s2 295.1n $&s3 395n $&s3 395.1n $&s0 500n $&s0 ]
 
-* SEGMENTS: -2, +0.5, -0.5, +2, -2 mV
-* The last strobe of each segment, 95 ns after its step, is the judged one.
+* SEGMENTS
+* The inputs are -2, +0.5, -0.5, +2 and -2 mV. The last strobe of each segment, 95 ns after
+* its step, is the judged one.
 tran 10p 500n
 let vh = 0.9
 let vd = v(detp) - v(detn)
@@ -61,7 +62,7 @@ meas tran o4 find v(out) at=499n
 let ok_count = (o1 gt vh) + (o2 lt vh) + (o3 gt vh) + (o4 lt vh)
 
 * DECISION TIME
-* at +0.5 mV: CLK rise to the winning StrongARM output (X) through VDD/2
+* CLK rise to the winning StrongARM output (X) through 0.9 V, at +0.5 mV
 meas tran tclk when v(clk)=$&vh rise=1 from=189n
 let tx = 0
 meas tran tx when v(xc.x)=$&vh fall=1 from=189n to=199n

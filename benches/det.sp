@@ -1,4 +1,4 @@
-det: calibration detector at the PA output, loaded by cmp
+Calibration detector at the PA output, loaded by cmp
 .include benches/levels.inc
 .csparam vcm={vcm}
 .csparam dv8={vref_m8}
@@ -10,7 +10,8 @@ det: calibration detector at the PA output, loaded by cmp
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 
-* TONE: 50 ohm source into 50 ohm, 1 pF of MIM for the C2 bank
+* TONE
+* 50 ohm source into 50 ohm, with 1 pF of MIM for the C2 bank
 Vs src 0 dc 0 ac 1 sin(0 0 2.44g)
 Rs src in 50
 Rl in 0 50
@@ -78,7 +79,7 @@ meas tran icmp avg iddc from=125.08n to=130n
 * DETP keeps a little LO ripple, so acquisition is timed on its troughs
 let plo = p8 - rip8/2 - 0.5e-3
 meas tran tacq when v(detp)=$&plo cross=last
-* time constant: 4 mV to 4/e mV below the final trough
+* time constant, from 4 mV to 4/e mV below the final trough
 let pa = p8 - rip8/2 - 4e-3
 let pb = p8 - rip8/2 - 4e-3/exp(1)
 meas tran ta when v(detp)=$&pa cross=last
@@ -123,7 +124,7 @@ let slope = ($p6 - $p8)/(a6 - a8)
 let slope46 = (p4 - $p6)/(a4 - a6)
 let grep = ($n8 - $n0)/dv8
 * The replica runs at 1.5 times the main follower's current, so DETP - DETN with no tone
-* is about +17 mV at tt. It is not an offset: the references carry it.
+* is about +17 mV at tt. It is not an offset, since the references carry it.
 let notone_mv = ($p0 - $n0)*1e3
 * references that put DETN on the held DETP at this corner
 let vref_m8_mv = (dv8 + ($p8 - $n8)/grep)*1e3

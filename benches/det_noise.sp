@@ -1,11 +1,12 @@
-det_noise: .noise estimate of the detection chain's input-referred noise
+Input-referred noise of the detection chain, .noise estimate
 .include benches/levels.inc
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 
-* NO TONE: IN through the 50 ohm load and the C2 stand-in
+* NO TONE
+* IN through the 50 ohm load and the C2 stand-in
 Rl in 0 25
 XCb in 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -25,7 +26,7 @@ Rclk clk0 clk 100
 Xd vdd 0 in vcm vref en rst detp detn det
 Xc vddc 0 clk detp detn out cmp
 
-* KLU gives wrong .noise results: keep the sparse solver
+* Keep the sparse solver, because KLU gives wrong .noise results.
 .option sparse
 
 .control

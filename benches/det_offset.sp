@@ -1,4 +1,4 @@
-det_offset: offset of the detection chain at the -8 dBm level, det and cmp together
+Offset of the detection chain at the -8 dBm level, det and cmp together
 .include benches/levels.inc
 .csparam vcm={vcm}
 .csparam dv8={vref_m8}
@@ -8,7 +8,8 @@ det_offset: offset of the detection chain at the -8 dBm level, det and cmp toget
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 
-* TONE: 50 ohm source into 50 ohm, 1 pF of MIM for the C2 bank
+* TONE
+* 50 ohm source into 50 ohm, with 1 pF of MIM for the C2 bank
 Vs src 0 dc 0 ac 1 sin(0 0 2.44g)
 Rs src in 50
 Rl in 0 50
@@ -21,7 +22,7 @@ Vref vref0 0 {vcm}
 Rref vref0 vref 1k
 Ven en0 0 {vdd}
 Ren en0 en 100
-* the logic's read of one bit: RST for one cycle, M = 4 cycles, one strobe
+* one bit read as the logic does it (RST for one cycle, M = 4 cycles, one strobe)
 Vrst rst0 0 pulse(0 {vdd} {trst} 50p 50p 20n 1)
 Rrst rst0 rst 100
 Vclk clk0 0 pulse(0 {vdd} {tclk} 50p 50p 9.95n 1)
@@ -43,7 +44,7 @@ let amp = a8/$gin
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 
 * BISECTION OF VREF
-* VREF - VCM - vref_m8 between -16 and +16 mV, ten reads: 31 uV at the end. OUT high
+* VREF - VCM - vref_m8 is searched between -16 and +16 mV in ten reads, to 31 uV. OUT high
 * means DETP > DETN, so VREF is raised.
 set lo = -16e-3
 set hi = 16e-3
@@ -89,7 +90,7 @@ meas tran p85 avg v(detp) from=98n to=108n
 * replica gain from the first two reads
 let grep = ($n_second - $n_first)/($v_second - $v_first)
 let slope = (p85 - $p8)/($a85 - a8)
-* offset at the comparator's input: DETP - DETN at the -8 dBm tone with the committed reference
+* offset at the comparator's input, DETP - DETN at the -8 dBm tone with the committed reference
 let offset_mv = grep*$vflip*1e3
 * the same as a shift of the -8 dBm flip point
 let af8 = a8 - grep*$vflip/slope

@@ -1,4 +1,4 @@
-det_startup: start-up of the detector's sink bias, det loaded by cmp
+Start-up of the detector's sink bias, det loaded by cmp
 .include benches/levels.inc
 .param tramp=10u
 .csparam vsup={vdd}
@@ -10,7 +10,8 @@ det_startup: start-up of the detector's sink bias, det loaded by cmp
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vddc vddc 0 pwl(0 0 {tramp} {vdd})
 
-* NO TONE: 50 ohm source into 50 ohm, 1 pF of MIM for the C2 bank
+* NO TONE
+* 50 ohm source into 50 ohm, with 1 pF of MIM for the C2 bank
 Vs src 0 0
 Rs src in 50
 Rl in 0 50
@@ -32,8 +33,8 @@ Rclk clk0 clk 100
 Xd vdd 0 in vcm vref en rst detp detn det
 Xc vddc 0 clk detp detn out cmp
 
-* The loop at zero current: no gate drive on the mirror or the sinks, and the start-up
-* device off. These are also the states of a zero supply and of EN low, so every run
+* The loop starts at zero current, with no gate drive on the mirror or the sinks and the
+* start-up device off. These are also the states of a zero supply and of EN low, so every run
 * starts from them.
 .ic v(xd.a)=0 v(xd.nb)=0 v(xd.su)=0
 
@@ -42,8 +43,8 @@ set num_threads=1
 save v(vdd) v(en) @m.xd.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xd.xms1a.msky130_fd_pr__nfet_01v8[id] @m.xd.xmst.msky130_fd_pr__nfet_01v8[id]
 
 * Each start is timed from the supply or EN reaching its value to the sink current's
-* last exit from 10% around its value 2 us later. The band, not a 90% crossing, so that
-* an overshoot counts.
+* last exit from 10% around its value 2 us later. A band is used, not a 90% crossing, so
+* that an overshoot counts.
 
 * SUPPLY RAMP
 tran 1n 12u

@@ -1,4 +1,4 @@
-lo_buf bench: the LO buffer driving pa_stage at the full-power network
+LO buffer driving pa_stage into the full-power network
 .include benches/levels.inc
 .param flo=2.44e9 tlo={1/flo} ncode={nb_default} pcode={pb_default}
 
@@ -28,8 +28,8 @@ xdp vddd 0 0 vddd pb3 pb2 pb1 pb0 vbp bias_dac
 xs vdda 0 inn inp en vbn vbp d pa_stage
 
 * REPLICA FINGERS
-* one push-pull finger of each kind on copies of the stage's own gate and drain voltages: their
-* VT is the stage's, with the stage as schematic or extracted (whose devices carry no names)
+* One finger of each kind runs on copies of the stage's own gate and drain voltages, so their VT
+* is the stage's whether the stage is the schematic or extracted (whose devices carry no names).
 ergn rgn 0 xs.gn 0 1
 ersn rsn 0 xs.sn 0 1
 xrn rsn rgn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,7 +99,7 @@ meas tran gp_lo min v(xs.gp) from=$&tb to=$&te
 meas tran gp_hi max v(xs.gp) from=$&tb to=$&te
 meas tran ibuf avg i(vbuf) from=$&tb to=$&te
 
-* overlap: time a cycle with both stage devices above threshold
+* overlap, the time a cycle with both stage devices above threshold
 let both = (v(xs.gn) gt $thn_s) * (v(xs.gp) lt $thp_s)
 meas tran both_int integ both from=$&tb to=$&te
 meas tran gn_avg avg v(xs.gn) from=$&tb to=$&te
@@ -115,7 +115,7 @@ let off_p_pct = 100*(t_pon - t_poff)/tper
 let duty_gate_pct = (on_n_pct + off_p_pct)/2
 let duty_outn_pct = 100*(tn_f - tn_r)/(tn_r2 - tn_r)
 let duty_outp_pct = 100*(tp_f - tp_r)/(tp_r2 - tp_r)
-* swing between the rails: overshoot past a rail does not count
+* swing between the rails, not counting overshoot past a rail
 let swing_outn_pct = 100*(min(inn_hi, vdd_v) - max(inn_lo, 0))/vdd_v
 let swing_outp_pct = 100*(min(inp_hi, vdd_v) - max(inp_lo, 0))/vdd_v
 let skew_ps = (tn_r - tp_r)*1e12

@@ -1,21 +1,15 @@
-DAHPA network: R' and tuning at D at 2.44 GHz with both banks, the coil and the table's C1 codes
-* D -- coil (6.4 nH + 8.2 ohm) -- VM (30 pF MIM to VSS); D -- bank_c1 -- OUT -- bank_c2 -- VSS; OUT -- 50 ohm load;
-* stand-ins: C_par at D (MIM 130 fF, the push-pull stage and its wiring) and the detector's load at OUT (MIM 230 fF).
-* D is driven by a 0.8 V AC source at DC VDD/2 (about the full-power amplitude); linear AC at the banks' DC
-* operating points. The 50 ohm load is the instrument's (ideal), the coil an ideal L and R.
-* C1 codes are rtl/c1_table.svh's entries for C_par = 130 fF (scripts/c1_table.py): C2 0 -> 28, 15 -> 12, 31 -> 7.
-* Per C2 code: rp_ohm = 1/Re(Y) of all at D but the coil (R' that the stage drives), rd_ohm = Re(1/Y) of the whole
-* tank (coil loss included), phase_deg = phase of Z at D (detune), gain = |V_OUT|/|V_D|, pout_dbm at 0.8 V on D,
-* and the loss in each bank (uW, at 0.8 V on D).
+Tank network, R' and tuning at D at 2.44 GHz with both banks, the coil and the C1 table's codes
 
 VDD vdd 0 {vdd}
+* 0.8 V at D is about the full-power amplitude
 VD d 0 dc {vdd/2} ac 0.8
-* coil: ideal L and R (outside the drawn core; the kit has no inductor)
+* coil, an ideal L and R outside the drawn core (the kit has no inductor)
 VLC d dl 0
 LCOIL dl dr 6.4n
 RCOIL dr vm 8.2
 XCBP vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
-* stand-ins
+* stand-ins for the push-pull stage and its wiring at D (130 fF) and the detector's load at OUT
+* (230 fF), and the instrument's ideal 50 ohm load
 XCPAR d 0 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
 XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 RLOAD out 0 50
@@ -42,7 +36,7 @@ save vdd d out i(vd) i(vlc) i(v1d) i(v1o) i(v2o)
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
-* each entry: 100 x C2 code + C1 code from the table
+* each entry is 100 x C2 code + C1 code, from the C1 table's entries for C_par = 130 fF
 foreach pair 0028 1512 3107
   let pv = $pair
   let c2code = floor(pv/100)
@@ -73,11 +67,13 @@ foreach pair 0028 1512 3107
   let ytot = -i(vd)/v(d)
   let ycoil = i(vlc)/v(d)
   let yload = ytot - ycoil
+* R' that the stage drives, and the whole tank with the coil's loss
   let rp = 1/real(yload)
   let rd = real(1/ytot)
   let ph = 180/pi*cph(1/ytot)
   let g = abs(v(out)/v(d))
   let pout = 10*log10(abs(v(out))^2/(2*50)/1e-3)
+* bank losses in uW at 0.8 V on D
   let pc1 = 1e6*0.5*real(v(d)*conj(i(v1d)) + v(out)*conj(i(v1o)))
   let pc2 = 1e6*0.5*real(v(out)*conj(i(v2o)))
   echo "c1_code_at_c2_{$c2s} = $c1s"

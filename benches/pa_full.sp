@@ -1,4 +1,4 @@
-pa_full: the whole analog DAHPA at the full-power code, 2.44 GHz
+Analog DAHPA at the full-power code, 2.44 GHz
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
@@ -10,7 +10,7 @@ VDDLO vddlo 0 {vdd}
 VLO lo_s 0 PULSE(0 {vdd} 0 40p 40p {tlo/2-40p} {tlo})
 RLO lo_s lo 50
 
-* logic-level pins: a bit b of code c is floor(c/2^b) - 2 floor(c/2^(b+1))
+* logic-level pins
 .func bit(c, b) {floor(c/pow(2,b)) - 2*floor(c/pow(2,b+1))}
 VEN en_s 0 PWL(0 0 1n 0 1.05n {vdd})
 REN en_s en 100
@@ -32,7 +32,7 @@ VC1_3 c1_3 0 {vdd*bit(c1_full,3)}
 VC1_2 c1_2 0 {vdd*bit(c1_full,2)}
 VC1_1 c1_1 0 {vdd*bit(c1_full,1)}
 VC1_0 c1_0 0 {vdd*bit(c1_full,0)}
-* detector idle as after a calibration: sinks on, no reset, comparator clock low
+* detector idle as after a calibration (sinks on, no reset, comparator clock low)
 VCM vcm_s 0 {vcm}
 RCM vcm_s vcm 1k
 VREF vref_s 0 {vcm + vref_m8}

@@ -1,4 +1,4 @@
-pa_stage bench: lo_buf + pa_stage + both bias_dacs into the full-power network
+pa_stage with lo_buf and both bias DACs into the full-power network
 .include benches/levels.inc
 .param flo=2.44e9 tlo={1/flo} ncode={nb_default} pcode={pb_default}
 
@@ -12,7 +12,7 @@ rlo los lo 50
 ven ens 0 PWL(0 0 2n 0 2.05n {vdd})
 ren ens en 50
 
-* DAC codes: static logic levels through 1 kOhm
+* DAC codes, static logic levels through 1 kOhm
 vnb3 nb3s 0 {vdd*floor(ncode/8)}
 vnb2 nb2s 0 {vdd*(floor(ncode/4)-2*floor(ncode/8))}
 vnb1 nb1s 0 {vdd*(floor(ncode/2)-2*floor(ncode/4))}
@@ -42,7 +42,7 @@ xcbp vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
 * VM divider, 2 x 108 kOhm (8 uA)
 xrvh vddd vm 0 sky130_fd_pr__res_high_po_0p35 l=100
 xrvl vm 0 0 sky130_fd_pr__res_high_po_0p35 l=100
-* full-power network: C1 from D to OUT (top plate on D), C2 from OUT to VSS, 50 ohm load
+* full-power network (C1 from D to OUT with its top plate on D, C2 from OUT to VSS, 50 ohm load)
 xc1 d out sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xc2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
 Cwc1 out 0 14f  $ estimated wire load (C1 bottom plate, 2% of 0.68 pF)
@@ -60,7 +60,7 @@ let nend = length(time) - 1
 let a2 = nend - n40
 let a1 = a2 - n40
 let w0 = 2*pi*2.44e9
-* window 1 (late) and window 2 (earlier) of 40 LO cycles each
+* two windows of 40 LO cycles, 2 the last and 1 the one before it
 let t2 = time[a2,nend-1]
 let vo2 = v(out)[a2,nend-1]
 let c2 = mean(vo2*cos(w0*t2))
@@ -126,8 +126,8 @@ let gn_lo = vecmin(gn[a2,nend-1])
 let gn_hi = vecmax(gn[a2,nend-1])
 let gp_lo = vecmin(gp[a2,nend-1])
 let gp_hi = vecmax(gp[a2,nend-1])
-* EN restart: 10-cycle windows from the EN edge (2 ns); en_settle_ns is the end of the
-* last window more than 1 dB from the final level
+* EN restart in 10-cycle windows from the EN edge at 2 ns. en_settle_ns is the end of the
+* last window more than 1 dB from the final level.
 let nw = floor(10*tlo/dt + 0.5)
 let ia = floor(2n/dt)
 let en_settle_ns = 0

@@ -1,9 +1,9 @@
-pa_stage alone: full-power network, LO drives and DAC biases through their source impedances
+pa_stage alone into the full-power network, LO drives and DAC biases through their source impedances
 .param flo=2.44e9 tlo={1/flo}
 
 vpa vdda 0 {vdd}
 
-* LO drives: rail to rail with 50 ps edges, through the on-resistance of lo_buf's last stages
+* LO drives, rail to rail with 50 ps edges, through the on-resistance of lo_buf's last stages
 vdn dn 0 PULSE(0 {vdd} 0 50p 50p {0.5*tlo-50p} {tlo})
 rdn dn inn 240
 vdp dp 0 PULSE(0 {vdd} 0 50p 50p {0.5*tlo-50p} {tlo})
@@ -11,7 +11,7 @@ rdp dp inp 60
 ven ens 0 PWL(0 0 2n 0 2.05n {vdd})
 ren ens en 50
 
-* biases: the DACs' default-code outputs at this corner (corner parameters vbn and vbp),
+* biases at the DACs' default-code outputs for this corner (corner parameters vbn and vbp),
 * through the string's output resistance
 vbn bns 0 {vbn}
 rbn bns vbn 10k
@@ -27,7 +27,7 @@ xcbp vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
 * VM divider, 2 x 108 kOhm
 xrvh vdda vm 0 sky130_fd_pr__res_high_po_0p35 l=100
 xrvl vm 0 0 sky130_fd_pr__res_high_po_0p35 l=100
-* full-power network: C1 from D to OUT, C2 from OUT to VSS, 50 ohm load
+* full-power network (C1 from D to OUT, C2 from OUT to VSS, 50 ohm load)
 xc1 d out sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xc2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45
 Cwc1 out 0 14f  $ estimated wire load (C1 bottom plate)

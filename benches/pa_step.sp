@@ -1,11 +1,12 @@
-pa_step: DAHPA envelope after EN and code steps, 2.44 GHz
+DAHPA envelope after EN and code steps, 2.44 GHz
 .include top/dahpa.spice
 .include benches/codes.inc
 .include benches/levels.inc
 
 .param f0=2.44G tlo={1/f0} te=50p
-* schedule, the same in meas/post.py: EN on, up-step, EN low for 100 ns, EN on at C2 = 31,
-* down-step
+* SCHEDULE
+* EN on, up-step, EN low for 100 ns, EN on at C2 = 31, down-step. meas/post.py holds the same
+* times, so change both together.
 .param t_en=20n t_up=220n t_off=420n t_en2=520n t_dn=720n
 VDD vdd 0 {vdd}
 VDDPA vddpa 0 {vdd}
@@ -24,7 +25,7 @@ VPB3 pb3 0 {vdd*bit(pb_default,3)}
 VPB2 pb2 0 {vdd*bit(pb_default,2)}
 VPB1 pb1 0 {vdd*bit(pb_default,1)}
 VPB0 pb0 0 {vdd*bit(pb_default,0)}
-* C2: 0 -> 31 -> 0; C1: table(0) -> table(31) -> table(0)
+* C2 from 0 to 31 and back, C1 from table(0) to table(31) and back
 .param c2a=0 c2b=31
 VC2_4 c2_4s 0 PWL(0 {vdd*bit(c2a,4)} {t_up} {vdd*bit(c2a,4)} {t_up+te} {vdd*bit(c2b,4)} {t_dn} {vdd*bit(c2b,4)} {t_dn+te} {vdd*bit(c2a,4)})
 VC2_3 c2_3s 0 PWL(0 {vdd*bit(c2a,3)} {t_up} {vdd*bit(c2a,3)} {t_up+te} {vdd*bit(c2b,3)} {t_dn} {vdd*bit(c2b,3)} {t_dn+te} {vdd*bit(c2a,3)})
@@ -46,7 +47,7 @@ RC1_3 c1_3s c1_3 100
 RC1_2 c1_2s c1_2 100
 RC1_1 c1_1s c1_1 100
 RC1_0 c1_0s c1_0 100
-* detector idle: sinks on, no reset, comparator clock low
+* detector idle (sinks on, no reset, comparator clock low)
 VCM vcm_s 0 {vcm}
 RCM vcm_s vcm 1k
 VREF vref_s 0 {vcm + vref_m8}

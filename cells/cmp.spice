@@ -1,5 +1,5 @@
 .subckt cmp VDD VSS CLK INP INN OUT
-* Preamplifier pair W*L = 200 um^2, long-L bias units, 60 kOhm loads
+* preamplifier pair W*L = 200 um^2, long-L bias units, 60 kOhm loads
 .param wi=80 li=2.5 wt=4 lt=8 rl=60 rbl=120
 
 * BIAS
@@ -28,10 +28,10 @@ XCo1 O1 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCo2 O2 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * STRONGARM
-* X falls first when O2 > O1, i.e. INP > INN
+* X falls first when O2 > O1 (INP > INN)
 XM7 S CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Latch devices sized for matching: with minimum lengths the comparator's input offset was
-* 1.8 mV sigma, now about 0.45 mV with the preamplifier's own.
+* The latch devices are sized for matching. With minimum lengths the comparator's input
+* offset was 1.8 mV sigma, and it is now about 0.45 mV with the preamplifier's own.
 XM1 P O2 S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 Q O1 S VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM3 X Y P VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,7 +51,7 @@ XMyp YB Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XMyn YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SR LATCH
-* XB high sets LQ, YB high resets it, both low during reset: holds
+* XB high sets LQ and YB high resets it, and both low (during reset) hold it
 * LQB = NOR(XB, LQ)
 XMa1 LQBm XB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa2 LQB LQ LQBm VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

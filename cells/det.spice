@@ -1,15 +1,15 @@
 .subckt det VDD VSS IN VCM VREF EN RST DETP DETN
-* Follower pair W*L = 64 um^2 (pair sigma about 0.6 mV), weak inversion at 5 uA
+* follower pair W*L = 64 um^2 (pair sigma about 0.6 mV), weak inversion at 5 uA
 .param wf=128 lf=0.5
-* Sink units W*L = 48 um^2, 2.5 uA each
+* sink units W*L = 48 um^2, 2.5 uA each
 .param wu=3 ls=16
 * Coupling MIM 1.8 pF (coupling 0.89), gate bias resistor about 4 kOhm (RC about 8 ns). The
-* coupling follows the MIM corner by (1 - coupling) times its change: with 1.36 pF (coupling 0.86)
-* the -8 dBm flip point moved +0.17 dB at ff_cold, +0.13 dB with 1.8 pF.
+* coupling follows the MIM corner by (1 - coupling) times its change. With 1.36 pF (coupling 0.86)
+* the -8 dBm flip point moved +0.17 dB at ff_cold, and with 1.8 pF it moves +0.13 dB.
 .param cc=30 rg=3
-* Hold caps 0.55 pF, output filter about 3.5 kOhm into 0.13 pF plus the comparator's pair
+* hold caps 0.55 pF, output filter about 3.5 kOhm into 0.13 pF plus the comparator's pair
 .param wh=64 rf=3 cf=8
-* Bias: 4:1 weak-inversion pair over about 19 kOhm, about 2.5 uA a branch
+* bias, a 4:1 weak-inversion pair over about 19 kOhm at about 2.5 uA a branch
 .param wb=10 wp=2 rsl=18
 
 * ENABLE
@@ -29,8 +29,8 @@ XRs RS VSS VSS sky130_fd_pr__res_high_po_0p35 l={rsl}
 * after the kick and took 260 to 330 ns to settle.
 XMp1 C C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMp2 A C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-* NB carries the gates of five sinks: four diode units at 10 uA, not two at 5 uA, shorten its
-* time constant by about a third
+* NB carries the gates of five sinks. Four diode units at 10 uA, not two at 5 uA, shorten
+* its time constant by about a third.
 XMp3a NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMp3b NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XMp3c NB C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=1 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -62,17 +62,17 @@ XCdv VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * top plate on the gate, so the bottom-plate load sits on IN
 XCc G IN sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 XRg G VCM VSS sky130_fd_pr__res_high_po_0p35 l={rg}
-* body on source: no body effect, DETP high enough for the comparator's nfet pair
+* body on source, so no body effect and DETP high enough for the comparator's nfet pair
 XM1 VDD G H H sky130_fd_pr__nfet_01v8 w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*wf+0.58} ps={2*wf+0.58}
 * The hold cap is an nfet, not a MIM. The follower couples about a quarter of the gate swing
-* onto H, and a MIM hold cap moves with the MIM corner in step with Cc: the -8 dBm flip point
+* onto H, and a MIM hold cap moves with the MIM corner in step with Cc. The -8 dBm flip point
 * then spread 0.8 dB from ss_cold to ff_cold, against 0.45 dB with this cap.
 XMch VSS H VSS VSS sky130_fd_pr__nfet_01v8 w={wh} l=1 ad={wh*0.29} as={wh*0.29} pd={2*wh+0.58} ps={2*wh+0.58}
 XMs1a H NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 XMs1b H NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
-* small reset switch: fights the follower, H drops about 150 mV without milliamps
+* small reset switch, which fights the follower and drops H about 150 mV without milliamps
 XMr1 H RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* removes the LO feedthrough of Cgs
+* filter against the LO feedthrough of Cgs
 XRf H DETP VSS sky130_fd_pr__res_high_po_0p35 l={rf}
 XCf DETP VSS sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
 
@@ -81,7 +81,7 @@ XCr GR VSS sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 XRr GR VREF VSS sky130_fd_pr__res_high_po_0p35 l={rg}
 XM2 VDD GR HN HN sky130_fd_pr__nfet_01v8 w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*wf+0.58} ps={2*wf+0.58}
 XMchn VSS HN VSS VSS sky130_fd_pr__nfet_01v8 w={wh} l=1 ad={wh*0.29} as={wh*0.29} pd={2*wh+0.58} ps={2*wh+0.58}
-* Three sink units against the main follower's two: the replica's VGS is n*UT*ln(1.5) larger,
+* Three sink units against the main follower's two make the replica's VGS n*UT*ln(1.5) larger,
 * which offsets the rectifier's own temperature term (the held level falls as UT rises).
 XMs2a HN NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}
 XMs2b HN NB VSS VSS sky130_fd_pr__nfet_01v8 w={wu} l={ls} ad={wu*0.29} as={wu*0.29} pd={2*wu+0.58} ps={2*wu+0.58}

@@ -1,11 +1,10 @@
-* lo_buf: LO buffer of the DAHPA output stage
 .subckt lo_buf VDD VSS LO EN OUTN OUTP
 
-* EN inverter: drives 50 um of enable gates
+* EN inverter for 50 um of enable gates
 xmep enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmen enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input NAND2: about 40 fF on the 50 ohm LO source, 2 ps
+* input NAND2 (about 40 fF, 2 ps on the 50 ohm LO source)
 xm1pa n1 LO VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1pb n1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm1na n1 LO s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -15,8 +14,9 @@ xm1nb s1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.
 xm2p a n1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2n a n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* predrivers: one clocked inverter for each drive, of the same topology, so that the two
-* drives' skew tracks over the corners. With EN low the N one is held high and the P one low.
+* PREDRIVERS
+* Both predrivers are clocked inverters of the same topology, so that the two drives' skew
+* tracks over the corners. With EN low the N predriver is held high and the P one low.
 xm3pe u3 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3p pn a u3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3n pn a v3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,24 +29,27 @@ xm4n pp a v4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 
 xm4ne v4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4c pp enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ idle within 0.2 ns
 
-* N drive: 58 fF coupling cap in series with the NMOS gate. The pull-up is 2.5 um
-* fingers, not 3, to end the NMOS on-window a little early: dead time at both edges.
+* N DRIVE
+* It drives the 0.1 pF coupling cap in series with the NMOS gate. The pull-up has 2.5 um
+* fingers, not 3, to end the NMOS on-window a little early and leave dead time at both edges.
 xm5p OUTN pn VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm5n OUTN pn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* P drive: 0.35 pF in series with the PMOS gate, edges as fast as the N drive's at ss_cold
+* P DRIVE
+* 0.35 pF in series with the PMOS gate, edges as fast as the N drive's at ss_cold
 xm6p OUTP pp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6n OUTP pp VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-Cwn1 n1 VSS 2f  $ estimated wire load
-Cwa a VSS 4f  $ estimated wire load
-Cwpn pn VSS 3f  $ estimated wire load
-Cwpp pp VSS 4f  $ estimated wire load
-Cwu3 u3 VSS 1f  $ estimated wire load
-Cwv3 v3 VSS 1f  $ estimated wire load
-Cwu4 u4 VSS 2f  $ estimated wire load
-Cwv4 v4 VSS 2f  $ estimated wire load
-Cwoutn OUTN VSS 5f  $ estimated wire load
-Cwoutp OUTP VSS 8f  $ estimated wire load
-Cwenb enb VSS 3f  $ estimated wire load
+* WIRE LOADS (ESTIMATED)
+Cwn1 n1 VSS 2f
+Cwa a VSS 4f
+Cwpn pn VSS 3f
+Cwpp pp VSS 4f
+Cwu3 u3 VSS 1f
+Cwv3 v3 VSS 1f
+Cwu4 u4 VSS 2f
+Cwv4 v4 VSS 2f
+Cwoutn OUTN VSS 5f
+Cwoutp OUTP VSS 8f
+Cwenb enb VSS 3f
 .ends lo_buf

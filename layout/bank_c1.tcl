@@ -50,7 +50,7 @@ foreach net {VSS BP0 SH0 BP1 SH1 BP2 SH2 BP3 SH3 BP4 OUT} { dict lappend tracks 
 foreach net {SH0 SH1 SH2 SH3} { dict set width $net 0.3 }
 
 # FIXED MIM
-# right of the array; its bottom plate rises on metal3 to the OUT track, its top plate meets D on metal5
+# right of the array, its bottom plate rising on metal3 to the OUT track and its top plate meeting D on metal5
 set fx [expr {$right + 2.0}]
 set probe [device cf sky130_fd_pr__cap_mim_m3_1 0 0 w $fixed l $fixed]
 select cell cf
@@ -70,7 +70,7 @@ set tx2 [expr {[lindex $ftop 2] + $cx - 0.2}]
 p m4 $tx1 [expr {$vt - 0.3}] $tx2 [expr {$vt + 1.28}]
 p via4 [expr {$tx1 + 0.1}] $vt [expr {$tx2 - 0.1}] [expr {$vt + 1.18}]
 p m5 [expr {$spine_x - 2.0}] [expr {$vt - 0.7}] [expr {$tx2 + 0.05}] [expr {$vt + 1.88}]
-# bottom plate: metal3 beside the plate's right edge, down onto the OUT track
+# bottom plate on metal3 beside the plate's right edge, down onto the OUT track
 set ox1 [expr {$fx2 + $cx}]
 set out_y [track_y c0 OUT]
 p m3 [expr {$ox1 - 0.5}] [expr {$fy1 + $cy}] [expr {$ox1 + 2.0}] [expr {$out_y + 1.25}]

@@ -38,12 +38,12 @@ channel c1 [expr {$rowa + 13}] 1 34
 set rowb [expr {$rowa + 13 + 34 + 14}]
 channel c2 [expr {$rowb + 14}] 1 32
 set pins [lmap pn $pins { lreplace $pn 3 3 c0 }]
-# bias tracks nearest the array, so the lines' drops are short; VSS between them and the gate tracks
+# bias tracks nearest the array, so the lines' drops are short, and VSS between them and the gate tracks
 foreach net {BP4 BP3 BP2 BP1 BP0 VSS G4 G3 G2 G1 G0} { dict lappend tracks c0 $net }
 
 # BIAS ROW
-# one resistor over each column's plate, clear of the lines' drops in the gaps; the plate-bias
-# resistors over the columns that hold their bits, so the bias tracks stay short
+# One resistor sits over each column's plate, clear of the lines' drops in the gaps. The plate-bias
+# resistors are over the columns that hold their bits, so the bias tracks stay short.
 set plate [expr {$pitch_x - $gap_width}]
 foreach {name l a b j} {rg_4 20 G4 GD4 0 rg_3 20 G3 GD3 1 rg_2 20 G2 GD2 2 rb_3 80 BP3 X3 3 rb_1 80 BP1 X1 4
                         rb_0 80 BP0 X0 5 rb_2 80 BP2 X2 6 rb_4 80 BP4 X4 7 rg_1 20 G1 GD1 8 rg_0 20 G0 GD0 9} {

@@ -28,7 +28,7 @@ proc child_rects {def} {
     return $rects
 }
 
-# place a generated device with its origin at (x, y) um; returns its rects, shifted
+# place a generated device with its origin at (x, y) um, and return its rects shifted there
 proc device {name gen x y args} {
     incr ::devices
     set park [expr {round(-(2000 + 40 * $::devices) * $::um)}]
@@ -109,7 +109,7 @@ proc pin {x y net ch} {
     lappend ::pins [list $x $y $net $ch]
 }
 
-# a MOS of one finger: both diffusion strips drop to the channel below, the gate rises to the one above
+# a MOS of one finger, its diffusion strips dropped to the channel below and its gate to the one above
 proc mos {name gen x y w l s g d below above args} {
     set r [device $name $gen $x $y w $w l $l nf 1 guard 0 topc 1 botc 0 {*}$args]
     set strips [list]
@@ -125,8 +125,8 @@ proc mos {name gen x y w l s g d below above args} {
     return $r
 }
 
-# a res_high_po of 0.35 um: straight segments of equal length in series, joined at alternate ends;
-# the first bottom end goes to the channel below, the last top end to the one above
+# a res_high_po of 0.35 um in straight segments of equal length, joined at alternate ends, with the
+# first bottom end to the channel below and the last top end to the one above
 set res_pitch 1.0
 proc res_segments {total} {
     set n [expr {max(1, int(ceil($total / 24.0)))}]
@@ -140,7 +140,7 @@ proc res_width {total} {
 
 proc res {name x y total a b below above {gen sky130_fd_pr__res_high_po_0p35}} {
     set n [res_segments $total]
-    # whole-micron segments: the extraction rounds a segment down to whole microns
+    # whole-micron segments, because the extraction rounds a segment down to whole microns
     set base [expr {int($total) / $n}]
     set extra [expr {int($total) - $n * $base}]
     set x0 [expr {$x - ($n - 1) * $::res_pitch / 2.0}]
@@ -167,7 +167,7 @@ proc res {name x y total a b below above {gen sky130_fd_pr__res_high_po_0p35}} {
     }
 }
 
-# substrate and well taps: a square of tap diffusion with its contact, dropped to the channel below
+# substrate or well tap, a square of tap diffusion with its contact, dropped to the channel below
 proc tap {kind x y net below} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     p $d [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -267,7 +267,7 @@ proc port_label {net} {
 }
 
 # metal1 shields at VSS between neighbouring risers, from the array floor up to ytop, where they drop
-# onto the VSS track; they also hold the shield tracks (SH...) between the bottom-plate tracks at VSS.
+# onto the VSS track. They also hold the shield tracks (SH...) between the bottom-plate tracks at VSS.
 # Risers and tracks of different bits would otherwise couple along their whole run.
 set risers [dict create]
 proc shields {y0 ytop ch {extra {}}} {
@@ -288,8 +288,8 @@ proc shields {y0 ytop ch {extra {}}} {
 }
 
 # MIM ARRAY
-# units on a grid from (x0, y0), rows upwards; cell(i, j) names the bottom-plate net, "dummy" for
-# the ring. Each unit's bottom plate drops through via2 and via1 to a metal1 riser at its own x,
+# Units sit on a grid from (x0, y0), rows upwards, and cell(i, j) names the bottom-plate net ("dummy"
+# for the ring). Each unit's bottom plate drops through via2 and via1 to a metal1 riser at its own x,
 # which climbs to the channel above the array. The top plates join on metal5 strips.
 proc mim_array {prefix w x0 y0 layout above {ring_risers 1}} {
     set rows [llength $layout]
@@ -319,7 +319,7 @@ proc mim_array {prefix w x0 y0 layout above {ring_risers 1}} {
             set tx [expr {[centre_x $top] + $ux}]
             set ty [expr {([lindex $top 1] + [lindex $top 3]) / 2.0 + $uy}]
             if {$net eq "dummy"} {
-                # plates shorted: the bottom-plate strip of metal4 joins the top plate
+                # plates shorted, the bottom-plate strip of metal4 joined to the top plate
                 p m4 [expr {[lindex $top 2] + $ux}] [expr {$ty - 0.3}] [expr {$bx2 - 0.1 + $ux}] [expr {$ty + 0.3}]
                 set net VSS
                 if {!$ring_risers} {
@@ -338,12 +338,12 @@ proc mim_array {prefix w x0 y0 layout above {ring_risers 1}} {
                     if {!$alone && !($i == $rows - 1 && $j == 0)} continue
                 }
             } else {
-                # via4 just above the plate: Magic stacks no via4 on the MIM contact
+                # via4 just above the plate, because Magic stacks no via4 on the MIM contact
                 set vt [expr {[lindex $top 3] + $uy + 0.15}]
                 p m4 [expr {$tx - 0.69}] [expr {$vt - 0.3}] [expr {$tx + 0.69}] [expr {$vt + 1.28}]
                 p via4 [expr {$tx - 0.59}] $vt [expr {$tx + 0.59}] [expr {$vt + 1.18}]
             }
-            # bottom plate: via2 beside the plate, a metal2 jog to this unit's riser
+            # bottom plate through via2 beside the plate and a metal2 jog to this unit's riser
             set vx [expr {$cx2 + $ux + 0.4}]
             set vy $uy
             set rx [expr {$x0 + $j * $pitch_x + $bx2 - $bx1 + 0.6 + $::riser_pitch * $i}]
@@ -370,9 +370,10 @@ proc mim_array {prefix w x0 y0 layout above {ring_risers 1}} {
 
 # SWITCHED MIM ARRAY
 # Each unit's switch stands in the gap right of its own plate, so a bottom plate is the plate, a via
-# stack, a few um of stub and the bit's thin bias line. Each gap holds, left to right: the switch (two fingers, drain in the
-# middle), the VSS line, the plate-bias lines and the gate lines of the bits in that column. Lines
-# run on metal2, stubs on metal1; every line climbs to the channel above the array. Dummies join VSS.
+# stack, a few um of stub and the bit's thin bias line. Each gap holds, left to right: the switch
+# (two fingers, drain in the middle), the VSS line, the plate-bias lines and the gate lines of the
+# bits in that column. Lines run on metal2 and stubs on metal1. Every line climbs to the channel
+# above the array, and dummies join VSS.
 set gap_lines 3        ;# gate and bias lines a gap holds, per kind
 
 # via1 with square landings, for stubs and lines too narrow to enclose it
@@ -440,7 +441,7 @@ proc switched_array {prefix w finger x0 y0 layout above} {
             p m4 [expr {$tx - 0.69}] [expr {$vt - 0.3}] [expr {$tx + 0.69}] [expr {$vt + 1.28}]
             p via4 [expr {$tx - 0.59}] $vt [expr {$tx + 0.59}] [expr {$vt + 1.18}]
 
-            # switch: both gates joined by poly at the top, gate taken from the top contact
+            # switch, both gates joined by poly at the top and the gate taken from the top contact
             set r [device ${prefix}_s${i}_$j sky130_fd_pr__nfet_01v8 $xd $uy w $finger l 0.15 nf 2 guard 0 topc 1 botc 0]
             set strips [lsort -real -index 0 [dict get $r ndiffc]]
             set gates [lsort -real -decreasing -index 3 [dict get $r polycont]]
@@ -454,7 +455,8 @@ proc switched_array {prefix w finger x0 y0 layout above} {
             set px2 [expr {max([lindex $fingers end 1], [lindex $gate 2] + 0.08)}]
             p poly [lindex $fingers 0 0] [expr {$gy1 + 0.11}] $px2 [expr {[lindex $gate 3] + 0.08}]
 
-            # bottom plate: via2 on the plate, metal2 over the left source to the drain and past the right source
+            # bottom plate through via2 on the plate, then metal2 over the left source to the drain
+            # and past the right source
             set xs1 [centre_x [lindex $strips 0]]
             set xdr [centre_x [lindex $strips 1]]
             set xs2 [centre_x [lindex $strips 2]]
@@ -465,7 +467,7 @@ proc switched_array {prefix w finger x0 y0 layout above} {
             via12 $xdr $yb
             via12 $xo $yb
 
-            # sources: metal2 strap to the VSS line, with a substrate tap under the line
+            # sources strapped on metal2 to the VSS line, with a substrate tap under the line
             set ys [expr {$uy - 2.0}]
             via12 $xs1 $ys
             via12 $xs2 $ys
@@ -509,8 +511,8 @@ proc switched_array {prefix w finger x0 y0 layout above} {
     # VSS lines joined under the array
     p m2 [expr {$x0 + $bx2 - $bx1 + $vx1}] [expr {$ybot - 0.6}] [expr {$x0 + ($cols - 1) * $pitch_x + $bx2 - $bx1 + $vx2}] $ybot
 
-    # top plates joined on metal5 of the least width: a strip down each column, one along the top row
-    # of units out to the right edge. Every um of it loads OUT.
+    # top plates joined on metal5 of the least width, in a strip down each column and one along the top
+    # row of units out to the right edge. Every um of it loads OUT.
     set units [list]
     for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < $cols} {incr j} {
@@ -534,8 +536,8 @@ proc switched_array {prefix w finger x0 y0 layout above} {
 }
 
 # LEGS, RINGS AND SINGLE MIMS
-# a MOS of one finger whose diffusion strips go to channel sd and gate to channel g; side "up" puts sd
-# above the device and the gate contact below, "down" the reverse
+# a MOS of one finger whose diffusion strips go to channel sd and gate to channel g. Side "up" puts sd
+# above the device and the gate contact below, and "down" the reverse.
 proc leg {name gen x y w l s g d sd gch side args} {
     if {$side eq "up"} { set c {topc 0 botc 1} } else { set c {topc 1 botc 0} }
     set r [device $name $gen $x $y w $w l $l nf 1 guard 0 {*}$c {*}$args]
@@ -553,8 +555,8 @@ proc leg {name gen x y w l s g d sd gch side args} {
     return $r
 }
 
-# a tap ring on the rectangle's centre line, with metal1 landings at xs on its edge nearest the channel;
-# a bar at each of bars joins the ring to the two drops of its net either side, 0.56 um apart.
+# a tap ring on the rectangle's centre line, with metal1 landings at xs on its edge nearest the channel.
+# A bar at each of bars joins the ring to the two drops of its net either side, 0.56 um apart.
 # Kind n also draws its well.
 proc ring {kind x1 y1 x2 y2 net ch xs edge {bars {}}} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
@@ -589,8 +591,8 @@ proc via_stack {x y top} {
     }
 }
 
-# a lone MIM with its origin at (x, y), both plates dropped to channel ch: the top plate through a
-# metal4 strip to a stack left of the bottom plate, the bottom plate through a stack right of the capacitor
+# a lone MIM with its origin at (x, y), both plates dropped to channel ch, the top plate through a
+# metal4 strip to a stack left of the bottom plate and the bottom plate through a stack right of the capacitor
 proc mim {name x y w top bottom ch} {
     set r [device $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w wmin 1 lmin 1]
     set m3 [dict get $r metal3]

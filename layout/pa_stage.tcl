@@ -33,9 +33,9 @@ proc align {x offset phase step} {
 }
 
 # OUTPUT ROWS
-# Each device alternates with its cascode in mirrored pairs, so neighbouring strips share a net:
-# source, inner node and drain rows run VSS sn D sn VSS across the NMOS, alike for the PMOS.
-# The two cascodes of a group share one drain strip, which halves the drain junction at D: they
+# Each device alternates with its cascode in mirrored pairs, so neighbouring strips share a net and
+# the source, inner node and drain strips run VSS sn D sn VSS across the NMOS (alike for the PMOS).
+# The two cascodes of a group share one drain strip, which halves the drain junction at D. They
 # sit one contact pitch apart and their gate contacts are joined in poly and local interconnect.
 proc output_row {prefix gen x0 y n rail inner g cg side} {
     for {set k 0} {$k < $n} {incr k} {

@@ -1,10 +1,3 @@
-"""Flatten the MOS devices of a SPICE hierarchy into ngspice node names.
-
-Reads .subckt definitions (cells/*.spice, top/dahpa.spice), starts from one instance of a
-subcircuit as a bench places it, and lists every kit MOS transistor beneath it with its
-drain, gate, source and bulk as the hierarchical node names that ngspice gives them
-(x1.xpa.ng for an inner net, the parent's net for a port, 0 for ground).
-"""
 from __future__ import annotations
 
 import re
@@ -38,7 +31,7 @@ class Mos:
 def _logical_lines(text: str) -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
-        # ngspice's inline comments: ';' anywhere, '$' after white space
+        # ngspice's inline comments, ';' anywhere and '$' after white space
         line = re.split(r"\s\$", raw.split(";")[0])[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -93,6 +86,7 @@ def flatten_mos(subs: dict[str, Subckt], cell: str, path: str, nodes: list[str],
         raise NetlistError(f"{path}: {cell} has {len(sub.ports)} ports, {len(nodes)} given")
     bind = dict(zip(sub.ports, nodes))
 
+    # ngspice's names, the parent's net for a port, 0 for ground and x1.xpa.ng for an inner net
     def net(n: str) -> str:
         if n in bind:
             return bind[n]

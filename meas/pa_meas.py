@@ -1,18 +1,3 @@
-"""Output power, harmonics, supply power and efficiency of a PA transient.
-
-P_OUT and harmonics come from one FFT over a whole number of LO cycles of a uniformly
-resampled window, so the fundamental and its harmonics fall exactly on bins:
-
-    window  [t0, t0 + N / f0],   n points, uniform (linear interpolation of the raw data)
-    X[k]    = FFT(v_out)         A_h = 2 |X[h N]| / n          (amplitude of harmonic h)
-    P_OUT   = A_1^2 / (2 R_L)    H_h = 20 log10(A_h / A_1)      (dBc)
-    P_SUP   = mean over the window of  V_sup * (-I_src)         (ngspice's branch current
-                                                                  flows into the + node)
-    eff     = P_OUT / P_stage
-
-Traces are read from an ngspice raw file with spicelib. A missing file, a missing trace,
-a truncated file or a window that the data does not cover raises MeasError.
-"""
 from __future__ import annotations
 
 import math
@@ -69,6 +54,7 @@ def window(t: np.ndarray, y: np.ndarray, t0: float, f0: float, cycles: int,
 def harmonics(v: np.ndarray, cycles: int, count: int = 3) -> np.ndarray:
     """Amplitudes of harmonics 1..count of a window that holds `cycles` whole cycles."""
     n = len(v)
+    # whole cycles put harmonic h exactly on bin h * cycles
     x = np.fft.rfft(v)
     if count * cycles >= len(x):
         raise MeasError("too few points a cycle for the harmonics asked")
@@ -77,6 +63,7 @@ def harmonics(v: np.ndarray, cycles: int, count: int = 3) -> np.ndarray:
 
 def mean_power(t, v_sup, i_src, t0, f0, cycles) -> float:
     """Average power that a supply source delivers over the window (W)."""
+    # ngspice's branch current flows into the + node
     p = window(t, v_sup * -i_src, t0, f0, cycles)
     return float(np.mean(p))
 

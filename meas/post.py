@@ -1,8 +1,3 @@
-"""Figures of the DAHPA benches, from the raw file that each bench writes.
-
-Any missing or unreadable data is an error (exit 1), never a figure. The times below are
-the benches' own schedules: change them together.
-"""
 from __future__ import annotations
 
 import math
@@ -31,6 +26,7 @@ def pa_full(run: str) -> None:
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise MeasError("SIGNOFF_VDD is not set")
+    # after the bench's 200 ns settle, the same time as in its deck
     t1 = 200e-9
     t2 = t1 + CYCLES / F0
     f1 = pa_figures(t, d["v(out)"], t1, F0, CYCLES, R_LOAD)
@@ -54,8 +50,9 @@ def pa_full(run: str) -> None:
     out("drift_db", abs(f1.pout_dbm - f2.pout_dbm))
 
 
-# pa_step schedule: EN rises at T_EN; code 0 -> 31 at T_UP; EN low from T_OFF to T_EN2;
-# code 31 -> 0 at T_DN; the run ends at T_END
+# PA_STEP SCHEDULE
+# These are the bench's own times, so change both together. The code steps from 0 to 31 at
+# T_UP and back at T_DN, and EN is low from T_OFF to T_EN2.
 T_EN, T_UP, T_OFF, T_EN2, T_DN, T_END = 20e-9, 220e-9, 420e-9, 520e-9, 720e-9, 920e-9
 SETTLE_AT = 50e-9     # the settling row looks from 50 ns after a step on
 FINAL = 20            # cycles before the next event that give the settled level

@@ -1,16 +1,14 @@
-// dahpa_cosim: pa_ctrl with one input vector and one output vector, for ngspice's
-// d_cosim (Icarus, simulation = "ivlng"), which maps ports by position.
-//   din  [0] clk        [1] rst_n      [2] cal_start  [4:3] cal_level
-//        [5] tx_en      [7:6] tx_level [8] shape_en   [13:9] shape_code  [14] cmp
-//   dout [4:0] c2  [9:5] c1  [10] pa_en  [11] det_en  [12] det_rst  [13] cmp_clk
-//        [14] cal_busy  [15] cal_done
+// pa_ctrl with one input vector and one output vector, for ngspice's d_cosim.
 `timescale 1ns/1ps
 
+// d_cosim maps ports by position (Icarus, simulation = "ivlng"), and Verilator's vlnggen
+// reorders them, so the wrapper keeps to one vector each way.
 module dahpa_cosim (
     input  logic [14:0] din,
     output logic [15:0] dout
 );
   pa_ctrl u_ctrl (
+      // from din
       .clk       (din[0]),
       .rst_n     (din[1]),
       .cal_start (din[2]),
@@ -20,6 +18,7 @@ module dahpa_cosim (
       .shape_en  (din[8]),
       .shape_code(din[13:9]),
       .cmp       (din[14]),
+      // to dout
       .c2        (dout[4:0]),
       .c1        (dout[9:5]),
       .pa_en     (dout[10]),

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the C1 table of DAHPA: for each C2 code, the C1 code that tunes D to resonance at 2.44 GHz."""
 import argparse
 import cmath
 import math
@@ -8,7 +7,7 @@ import sys
 
 F0 = 2.44e9
 W = 2 * math.pi * F0
-L_COIL = 6.4e-9       # coil model: 6.4 nH in series with 8.2 ohm (Q 12 at 2.44 GHz)
+L_COIL = 6.4e-9       # coil model in series with R_COIL (Q 12 at 2.44 GHz)
 R_COIL = 8.2
 R_LOAD = 50.0
 V_D = 0.8             # amplitude at D for the printed P_OUT
@@ -24,7 +23,7 @@ class DataError(Exception):
 
 
 def read_banks(path):
-    """Returns {name: value} of the banks bench figures; raises DataError if any is missing or unreadable."""
+    """Figures of a banks bench log by name. A missing or unreadable one raises DataError."""
     try:
         with open(path, errors="replace") as f:
             text = f.read()
@@ -76,7 +75,7 @@ def bank_tables(vals):
            vals[f"c1_code{c:02d}_dsh_us"] * 1e-6 + 1j * W * vals[f"c1_code{c:02d}_dsh_ff"] * 1e-15,
            vals[f"c1_code{c:02d}_osh_us"] * 1e-6 + 1j * W * vals[f"c1_code{c:02d}_osh_ff"] * 1e-15)
           for c in range(NCODE)]
-    # sanity: capacitances positive and rising with the code, ESR small against the reactance
+    # capacitances positive and rising with the code, ESR small against the reactance
     for name, tab in (("c2", c2), ("c1", c1)):
         for c, row in enumerate(tab):
             cap, esr = row[0], row[1]
@@ -91,7 +90,7 @@ def bank_tables(vals):
 
 
 def network(c2row, c1row, cpar, cdet, cbp):
-    """Admittances at D: (Y of all but the coil, Y total), and V_OUT / V_D."""
+    """Admittance at D without the coil and with it, and V_OUT / V_D."""
     c2, esr2 = c2row
     c1, esr1, ydsh, yosh = c1row
     y_out = 1 / R_LOAD + 1 / (esr2 + 1 / (1j * W * c2)) + 1j * W * cdet + yosh
@@ -155,7 +154,7 @@ def write_codes(path, rows, cpar_ff, cdet_ff, cbp_pf):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Write the C1 code that tunes D to 2.44 GHz for each C2 code.")
     ap.add_argument("data", help="log of a benches/banks.sp run at tt (lines 'c2_code07_ff = ...')")
     ap.add_argument("--cpar", type=float, default=150.0, help="parasitic capacitance at D from the stage, fF")
     ap.add_argument("--cpar-log", help="log of a benches/pa_stage_cd.sp run at tt ('cd_ff = ...'); its figure replaces --cpar")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws a bank's GDS as a small PNG with the kit's layer colours (KLayout's Python module)."""
 import argparse
 import os
 import sys
@@ -7,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# layers shown, bottom up: (layer, datatype), fill colour
+# layers shown bottom up, as (layer, datatype) and fill colour
 SHOWN = [
     ((64, 20), 0x9aa4ad),   # nwell
     ((65, 20), 0x3fa34d),   # diffusion
@@ -23,7 +22,7 @@ SHOWN = [
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description="Draw a GDS as a small PNG in the kit's layer colours.")
     ap.add_argument("gds")
     ap.add_argument("png")
     ap.add_argument("--cell", help="top cell (default: the GDS's only top cell)")

@@ -1,4 +1,3 @@
-"""Known-answer tests of the C1 table's network solution (scripts/c1_table.py)."""
 import importlib.util
 from pathlib import Path
 
@@ -15,8 +14,7 @@ def rprime(c1, c2, cpar=0.15e-12):
 
 
 def test_plan_points():
-    # The plan's exact solutions at C_par = 0.15 pF: 500 ohm at C1 0.68 / C2 1.02 pF,
-    # 3500 ohm at 0.57 / 4.07 pF; each near resonance with the 6.4 nH coil.
+    # exact solutions at C_par = 0.15 pF, each near resonance with the 6.4 nH coil
     r, y, g = rprime(0.68e-12, 1.02e-12)
     assert r == pytest.approx(500, rel=0.04)
     assert g * 0.9 == pytest.approx(0.286, rel=0.05)   # 0.9 V at D gives 286 mV at OUT
@@ -78,7 +76,7 @@ def test_headroom_printed_and_moves_with_fixed_part(tmp_path, capsys):
         top = int(out.split("headroom_top_codes = ")[1].split()[0])
         bottom = int(out.split("headroom_bottom_codes = ")[1].split()[0])
         figures[fixed] = (top, bottom)
-    # a larger fixed part needs fewer switched units: the table moves down the bank
+    # a larger fixed part needs fewer switched units, so the table moves down the bank
     assert figures[560][0] > figures[480][0]
     assert figures[560][1] < figures[480][1]
 

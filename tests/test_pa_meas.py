@@ -1,4 +1,3 @@
-"""Known-answer tests of the FFT power measurement (meas/pa_meas.py)."""
 import math
 import re
 import shutil
@@ -15,7 +14,7 @@ F0 = 2.44e9
 
 
 def run_tone(tmp_path, a1, a2=0.0, a3=0.0):
-    """Simulate the tone case with the given amplitudes; return the raw file's path."""
+    """Simulate the tone case with the given amplitudes and return the raw file's path."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = CASE.read_text()
@@ -28,13 +27,13 @@ def run_tone(tmp_path, a1, a2=0.0, a3=0.0):
 
 def figures(raw):
     d = read_raw(str(raw), ["v(h3)", "v(sup)", "i(vs)"])
-    # the negative terminal of the harmonic sources is the load: v(h3) is the sum, inverted
-    # in sign for H2 and H3 (a sign does not change an amplitude)
+    # The load is on the harmonic sources' negative terminal, so v(h3) is the sum with H2 and
+    # H3 inverted in sign. A sign does not change an amplitude.
     return d, pa_figures(d["time"], d["v(h3)"], 10e-9, F0, 40)
 
 
 def test_known_power(tmp_path):
-    # 0.31623 V amplitude into 50 ohm is 1.000 mW: 0.00 dBm. A factor of 2 in power is 3 dB.
+    # 0.31623 V amplitude into 50 ohm is 1.000 mW (0.00 dBm), and a factor of 2 in power is 3 dB.
     d, f = figures(run_tone(tmp_path, 0.31623))
     assert f.pout_dbm == pytest.approx(0.0, abs=0.05)
     # the supply delivers +1.8 mW (a sign slip reads -1.8 mW)
@@ -44,14 +43,14 @@ def test_known_power(tmp_path):
 
 
 def test_lower_power(tmp_path):
-    # -8 dBm: 125.9 mV amplitude
+    # -8 dBm is 125.9 mV amplitude
     _, f = figures(run_tone(tmp_path, 0.1259))
     assert f.pout_dbm == pytest.approx(-8.0, abs=0.05)
 
 
 @pytest.mark.parametrize("a2,a3", [(0.01, 0.003), (0.003, 0.01)])
 def test_harmonic_orders(tmp_path, a2, a3):
-    # unequal H2 and H3, in both orders: each must land on its own harmonic
+    # unequal H2 and H3 in both orders, each on its own harmonic
     _, f = figures(run_tone(tmp_path, 0.3, a2, a3))
     assert f.h2_dbc == pytest.approx(20 * math.log10(a2 / 0.3), abs=0.2)
     assert f.h3_dbc == pytest.approx(20 * math.log10(a3 / 0.3), abs=0.2)

@@ -1,4 +1,3 @@
-"""Known-answer tests of the pa_full, pa_step and cal_xtor figures (meas/post.py)."""
 import math
 import re
 import shutil
@@ -36,14 +35,14 @@ def test_pa_step_known_answers(tmp_path, capsys, eu, ed):
     f = figures(capsys)
     assert f["span_db"] == pytest.approx(20 * math.log10(3), abs=0.05)
     assert f["pout_full_dbm"] == pytest.approx(10 * math.log10(0.3 ** 2 / 100 / 1e-3), abs=0.05)
-    # 50 ns after a step the envelope is halfway back: error 20 log10((e + 1) / 2)
+    # 50 ns after a step the envelope is halfway back, an error of 20 log10((e + 1) / 2)
     want = max(abs(20 * math.log10((eu + 1) / 2)), abs(20 * math.log10((ed + 1) / 2)))
     assert f["settle_err_db"] == pytest.approx(want, abs=0.05)
-    # EN: the ramp from 20 ns reaches 1 dB below 0.3 V at 20 + 89.1 ns; the second, from
-    # 520 ns, reaches 1 dB below 0.1 V at 520 + 44.6 ns
+    # The EN ramp from 20 ns reaches 1 dB below 0.3 V at 20 + 89.1 ns, and the one from 520 ns
+    # reaches 1 dB below 0.1 V at 520 + 44.6 ns.
     assert f["en_settle_ns"] == pytest.approx(89.1, abs=1.0)
     assert f["en2_settle_ns"] == pytest.approx(44.6, abs=1.0)
-    # D's extremes at each code; the spike before EN is not counted
+    # D's extremes at each code, without the spike before EN
     assert f["d_min_full_v"] == pytest.approx(-0.05, abs=1e-3)
     assert f["d_max_full_v"] == pytest.approx(1.9, abs=1e-3)
     assert f["d_min_least_v"] == pytest.approx(-0.12, abs=1e-3)
@@ -88,7 +87,7 @@ def test_pa_full_missing_buffer_supply_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("bits,code", [((1, 0, 1, 1, 1), 23), ((1, 1, 1, 0, 1), 29)])
 def test_cal_xtor_known_answers(tmp_path, capsys, monkeypatch, bits, code):
-    # code bits in both orders of an unequal pattern: a swapped bit order reads 29 for 23
+    # an unequal bit pattern in both orders, where a swapped bit order reads 29 for 23
     b4, b3, b2, b1, b0 = bits
     simulate(tmp_path, "cal_trace.sp", {"b4": b4, "b3": b3, "b2": b2, "b1": b1, "b0": b0, "amp": 0.1259})
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")

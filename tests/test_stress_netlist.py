@@ -1,5 +1,3 @@
-"""Known-answer tests of the stress figure: MOS flattening (meas/netlist.py) and the
-snippet that names the worst device, pair and time (meas/stress.py)."""
 import re
 import shutil
 import subprocess
@@ -16,8 +14,8 @@ CASE = Path(__file__).parent / "cases" / "stress_cells.spice"
 def test_devices_and_node_names():
     devs = mos_under([CASE], "topcell", "x1", ["vdd", "0", "lo", "out"], ["leafcell"])
     got = {d.path: (d.d, d.g, d.s, d.b) for d in devs}
-    # only the listed leaf cell's devices (not those of 'other'), inner ones included;
-    # ports resolve to the bench's nets, inner nets to hierarchical names
+    # Only the listed leaf cell's devices count (not those of 'other'), inner ones included.
+    # Ports resolve to the bench's nets and inner nets to hierarchical names.
     assert got == {
         "x1.xa.x1.xmp": ("x1.xa.mid", "lo", "vdd", "vdd"),
         "x1.xa.x1.xmn": ("x1.xa.mid", "lo", "0", "0"),
@@ -59,8 +57,8 @@ def run_snippet(tmp_path, vpk, tpk):
 
 
 def test_snippet_names_worst_device_pair_and_time(tmp_path):
-    # IN up to 3.0 V at 5 ns: the NMOS of the inner inverter sees Vgs = 3.0 V (its Vgd is
-    # 3.0 - 0.9 V); every other pair is smaller
+    # IN rises to 3.0 V at 5 ns, where the inner inverter's NMOS sees Vgs = 3.0 V (its Vgd is
+    # 3.0 - 0.9 V) and every other pair is smaller
     figs, where = run_snippet(tmp_path, 3.0, "5n")
     assert float(figs["vstress_v"]) == pytest.approx(3.0, abs=0.01)
     assert where == ("x1.xa.x1.xmn", "gs")
@@ -68,7 +66,7 @@ def test_snippet_names_worst_device_pair_and_time(tmp_path):
 
 
 def test_snippet_other_polarity(tmp_path):
-    # IN down to -2.5 V at 7 ns: now the PMOS's Vgs (-2.5 - 1.8 V) is the worst
+    # IN falls to -2.5 V at 7 ns, and the PMOS's Vgs (-2.5 - 1.8 V) is then the worst
     figs, where = run_snippet(tmp_path, -2.5, "7n")
     assert float(figs["vstress_v"]) == pytest.approx(4.3, abs=0.01)
     assert where == ("x1.xa.x1.xmp", "gs")

@@ -24,7 +24,10 @@ with the coil model, C_bp and the VM divider, is `top/dahpa.spice`. pa_stage, ba
 bank_c2 are drawn by the Magic scripts in `layout/`. The logic is `rtl/pa_ctrl.sv`, with the C1 table
 `rtl/c1_table.svh` written by `scripts/c1_table.py` from the extracted banks and stage at the
 typical corner and the exact network equations. Benches are plain ngspice decks in `benches/`, and
-the FFT measurement is in `meas/`.
+the FFT measurement is in `meas/`. The Verilog-A envelope model is `model/dahpa_env.va`; the
+Python in `model/` fits it at each corner from block simulations and runs the calibration, the
+comparison with the transistors and the OOK spectra on it (doc/model.md). The logic's testbench
+and reset test are in `tb/`, and its script through the stock OpenROAD flow is in `flow/`.
 
 ## Pins
 
@@ -120,15 +123,23 @@ What is not met, or not built yet, is listed in `signoff/pending`, which CI prin
 ## Commands
 
     make cal     # the main job: the -8 dBm start-up calibration, whole IP on transistors with
-                 # the logic (d_cosim + Icarus), at the typical corner
-    make test    # the tests: the measurement's tests, then signoff on every configuration
+                 # the logic (d_cosim + Icarus), at the typical corner, then the three levels
+                 # on the envelope model at every corner and mismatch sample
+    make test    # the tests: the Python tests, then signoff on every configuration
 
 Both install what they use (Python packages from requirements.txt) and build what they
-need (the logic for d_cosim, the benches' stress snippets, the layouts). Other targets:
+need (the logic for d_cosim, the compiled model, the benches' stress snippets, the layouts).
+Other targets:
 
 | Target | What it does |
 |---|---|
 | `make typ` | pa_full at the typical corner: P_OUT, efficiency, harmonics |
+| `make model` | fits the envelope model at every corner from block simulations |
+| `make compare` | the model against the whole PA on transistors at its three level codes, every corner |
+| `make ook` | Gaussian-shaped and rectangular 1 Mb/s OOK through the model at tt |
+| `make logic` | the logic's self-checking bench and reset test in Icarus (build/logic) |
+| `make flow` | pa_ctrl through the stock OpenROAD flow, sky130hd, slow and fast corners (build/flow) |
+| `make datasheet` | writes doc/datasheet.md and its plots from a signoff run (`RUN=folder`, default build/signoff/dahpa) |
 | `make layout`, `make extract` | draws pa_stage, bank_c1 and bank_c2 in Magic into build/layout, and extracts them |
 | `make layout-png` | writes the layout plots doc/img/pa_stage.png, bank_c1.png and bank_c2.png |
 | `make table` | rewrites the C1 table from the extracted banks and the extracted stage's capacitance at D, at tt |
@@ -147,6 +158,8 @@ everything that failed stands in `signoff/pending` with its reason; it is not a 
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, written by `make datasheet` from a signoff run.
+- `doc/model.md`: the envelope model, its fit and the benches that run on it.
 - `doc/design_review.rst`: every design-review finding with its severity, fix and the run
   that covers it.
 - `doc/failures.md`: each design failure met, with its cause and fix.

@@ -314,3 +314,16 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
 - **Benches that read the stage's VT by device name** (bias_dac, lo_buf) failed on the
   extracted stage, whose devices carry no names. Fix: a replica finger of each kind in the
   bench on copies of the stage's gate and drain voltages.
+
+## Envelope model
+
+- **Stage fit from V_D's phasor gave an unphysical source.** Solving the Norton source from
+  the complex V_D at 900 and 3000 ohm gave 579 fF and 212 ohm at tt, because V_D's phase
+  moves by 3.5 degrees between the loads, far more than a linear source would, and the
+  difference of two nearly equal phasors is ill-conditioned. Fix: fit the conductance and
+  current from |V_D| alone, with C_par from the stage's small-signal bench. Two detuned loads
+  (1500 ohm, +-80 fF) run by hand at tt were then predicted within 0.07 and 0.09 dB.
+- **Bank admittances not additive in the bits.** A fixed part plus five units left up to
+  20 fF (4.4%) of misfit on bank_c2, bowed over the codes, and put 0.15 dB between the model
+  and the transistors at the -4 dBm code at tt. A series resistance common to the units did
+  not explain it. Fix: a term in the square of the code, which leaves about 2 fF.
