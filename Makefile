@@ -76,9 +76,9 @@ compare: build
 ook: build
 	signoff sim signoff/dahpa.toml ook_model --corner tt
 
-# the logic's bench and reset test by hand, into build/logic (TABLE=FILE in place of the model's PA table)
-logic: deps
-	$(PYTHON) tb/logic.py $(if $(TABLE),--table $(TABLE))
+# the logic's bench and reset test around the model's table at tt (TABLE=FILE: a given table, into build/logic)
+logic: build
+	$(if $(TABLE),$(PYTHON) tb/logic.py --table $(TABLE),signoff sim signoff/dahpa.toml logic)
 
 # the logic through the stock OpenROAD flow (sky130hd, slow and fast corners) by hand, into build/flow
 flow:

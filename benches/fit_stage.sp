@@ -44,7 +44,8 @@ Ct d 0 {ct}
 set num_threads=1
 set filetype=binary
 * 160 ns of settling, after which V_D's envelope is within 0.01 dB of its value at 234 ns.
-* A 16 ps step limit moves |V_D| by 0.015 dB against 8 ps and saves a fifth of the run.
+* A 16 ps step limit saves a fifth of the run. Against 8 ps it moved the fitted stage current
+* by 0.015 dB at tt and 0.11 dB at ss_hot, and model_check's whole-PA runs take the same limit.
 tran 4p 180n 0 16p
 write fit_stage.raw v(d) i(vddpa)
 .endc

@@ -73,7 +73,8 @@ Findings
      - high
      - The model takes VREF and DET_RST and gives CMP through the same bridge as on
        transistors.
-     - The cal_model bench (row level_cal). Not built yet.
+     - cal_model at every corner and six mismatch samples (row level_cal), which runs
+       pa_ctrl's own search on the model; model_check (row model_agree).
    * - DR9
      - Figures were taken inside transients that the plan allowed (up to about 1 dB off).
      - medium

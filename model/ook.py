@@ -17,7 +17,6 @@ PER_BIT = 10              # codes a bit, 10 MHz updates
 BT = 0.5
 T_START = 1e-6
 NBITS = 127
-EDGE = 50e-12
 SIDELOBE = (1.0e6, 2.0e6)  # between the rectangular spectrum's first two nulls
 MAIN = (0.0, 0.5e6)
 
@@ -55,23 +54,20 @@ def codes_for(samples, amps):
     return out
 
 
-def sources(codes):
-    """PWL sources of tx_en and shape_code[4:0], one code each 100 ns from T_START."""
+def vectors(codes, table):
+    """d_source lines of C2[4:0], C1[4:0] and EN, one code each 100 ns from T_START."""
     step = BIT / PER_BIT
-    pts = {name: [(0.0, 0)] for name in ["tx_en"] + [f"sc{b}" for b in range(5)]}
+    lines = ["0" + " 0s" * 11]
+    last = None
     for i, c in enumerate(codes):
-        t = T_START + i * step
-        vals = {"tx_en": 0 if c is None else 1}
-        for b in range(5):
-            vals[f"sc{b}"] = 0 if c is None else (c >> b) & 1
-        for name, v in vals.items():
-            if pts[name][-1][1] != v:
-                pts[name] += [(t, pts[name][-1][1]), (t + EDGE, v)]
-    lines = []
-    for name, p in pts.items():
-        body = " ".join(f"{t:.6g} {{{v}*vdd}}" for t, v in p)
-        lines.append(f"V{name.upper()} {name} 0 PWL({body})")
-    return lines
+        state = (0, 0) if c is None else (c, 1)
+        if state == last:
+            continue
+        last = state
+        code, en = state
+        bits = [(code >> b) & 1 for b in range(4, -1, -1)] + [(table[code] >> b) & 1 for b in range(4, -1, -1)]
+        lines.append(f"{T_START + i * step:.9g} " + " ".join(f"{b}s" for b in bits + [en]))
+    return "\n".join(lines) + "\n"
 
 
 def spectrum(raw: Path):
@@ -109,8 +105,13 @@ def main() -> int:
         shaped = codes_for(gaussian_samples(bits), amps)
         rect = [0 if b else None for b in bits for _ in range(PER_BIT)]
         deck = blocks.ROOT / "benches" / "ook_model.sp"
-        jobs = {name: model_deck(deck, card + "\n".join(sources(c)), vdd)
-                for name, c in (("gauss", shaped), ("rect", rect))}
+        jobs = {}
+        for name, c in (("gauss", shaped), ("rect", rect)):
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            codes = folder / name / "codes.txt"
+            codes.write_text(vectors(c, table))
+            source = f'.model ookcodes d_source(input_file="{codes}")'
+            jobs[name] = model_deck(deck, card + source, vdd)
         blocks.run_all(jobs, folder, 2)
         levels = {}
         with open(folder / "ook_spectrum.csv", "w") as out:

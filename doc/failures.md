@@ -327,3 +327,14 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   20 fF (4.4%) of misfit on bank_c2, bowed over the codes, and put 0.15 dB between the model
   and the transistors at the -4 dBm code at tt. A series resistance common to the units did
   not explain it. Fix: a term in the square of the code, which leaves about 2 fF.
+- **Transistor reference not settled after a code step.** model_check first held the three
+  level codes in turn in one run, 80 ns each after the first. At ss_hot the -8 dBm code's
+  P_OUT still drifted by 0.039 dB across its 40-cycle window, and the model was 0.45 dB away
+  from it. Fix: one run a code, each 200 ns from power-up as in pa_full, side by side. The
+  same corner then gave 0.215 dB, with a drift of 0.004 dB or less.
+
+## Logic
+
+- **Hold margin of the routed logic at the fast corner.** With the flow's hold margin at
+  0.1 ns the routed hold slack was 0.107 ns, because repair aims at the margin with
+  placement-stage wire estimates. Fix: a margin of 0.15 ns, which gave 0.220 ns routed.
