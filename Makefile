@@ -87,8 +87,19 @@ flow:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# signoff/dahpa.toml runs for most of CI, so the drawn blocks' configurations run beside it;
+# each writes its own log, printed in turn at the end. signoff gives each planted fault an
+# equal share of its cores, and the model's faulted bench reruns at four corners, so the
+# whole IP runs with 16 (twice the machine) to plant the faults at once and to start the
+# long whole-circuit benches early.
 signoff: build
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/logs; status=0; \
+	signoff run -j 16 signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \
+	for c in $(filter-out signoff/dahpa.toml,$(CONFIGS)); do \
+	  signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 || status=1; done; \
+	wait $$whole || status=1; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -178,7 +178,7 @@ Where each finding stands
 -------------------------
 
 The figures are from `signoff run signoff/dahpa.toml` inside `.ci/run` on a clean clone of
-commit 4641f12. pa_stage, bank_c1 and bank_c2 were simulated from their extracted layouts,
+commit 1a2badd. pa_stage, bank_c1 and bank_c2 were simulated from their extracted layouts,
 lo_buf, bias_dac, det and cmp from their schematics with estimated wire loads; "every
 corner" means tt, ss_hot, ss_cold and ff_cold.
 
@@ -209,10 +209,10 @@ corner" means tt, ss_hot, ss_cold and ff_cold.
      - Met: acquisition to 0.5 mV in 40 / 52 / 51 / 27 ns, within the 80 ns of M = 4 cycles;
        first_strobe_err_db at most 0.10 dB.
    * - DR5
-     - Met at every corner: the -8 dBm search ends 0.50 / 0.40 / 0.45 / 0.49 dB from target
-       (codes 10, 7, 8, 12), every result above the target. With K = 1 cycle the search
-       reads the envelope while it still rises after a code step, which biases the result
-       high.
+     - Met at every corner: the -8 dBm search ends 0.50 / 0.40 / 0.46 / 0.49 dB from target
+       (codes 10, 7, 8, 12), every result above the target. The logic's bench found that
+       each bit's code-to-reset wait had been one cycle short; with the fix (strobe 120 ns
+       after its code, search 926 ns) the codes and errors are unchanged.
    * - DR6
      - EN turn-on to 1 dB within 0.8 to 1.6 ns at every corner and edge but the first EN
        edge at ss_cold (7.8 ns).
@@ -223,7 +223,11 @@ corner" means tt, ss_hot, ss_cold and ff_cold.
        Lowered driver rails met both at ff_cold but broke the settle row at ss_cold and were
        not kept (failure notes).
    * - DR8
-     - Open: the model is not built.
+     - Met: pa_ctrl's own search on the model (cal_model, six samples at every corner) ends
+       within 0.15 to 0.74 dB of the targets, except one ss_hot sample at 1.47 dB against
+       1.5 dB, where -4 dBm is beyond the model's full power with that sample's mismatch. The
+       model is within 0.114 / 0.215 / 0.049 / 0.144 dB of the whole PA on transistors at the
+       three level codes (model_check).
    * - DR9
      - Met: drift_db 0.0014 / 0.0029 / 0.0052 / 0.0004 dB.
    * - DR10

@@ -110,7 +110,7 @@ def detector_points(vals):
     return amps, refs, blocks.need(vals, ["tau_ns"], "det")[0] * 1e-9
 
 
-def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 3):
+def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
     """Runs the blocks in folder and returns (Params, figures of the fit)."""
     decks, _ = stage_decks()
     loads = [(r, stage_decks()[1]) for r in STAGE_LOADS]

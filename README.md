@@ -151,7 +151,14 @@ Other targets:
 The project needs `signoff` (installed on the machine; `signoff help`), which runs every
 bench at every corner of the locked limits file and judges each row of the specification.
 `signoff/dahpa.toml` holds the whole IP; `signoff/pa_stage.toml`, `signoff/bank_c1.toml` and
-`signoff/bank_c2.toml` hold the drawn blocks (DRC, LVS, extraction and one row each).
+`signoff/bank_c2.toml` hold the drawn blocks (DRC, LVS, extraction and one row each). The
+model's benches (cal_model, model_check, ook_model) and the logic's (logic, flow) are
+commands that signoff runs at each corner, or once where no corner bears on them; each fits
+or simulates what it needs itself. Five planted faults, each a patch that signoff applies to
+a copy, must each fail their row: a swapped bias pair (ptotal), a miswired LO predriver
+(pout_full), bank_c1's code bus wired in reverse in the top level (model_agree), a search that
+keeps a bit on the wrong comparator polarity (logic_bench), and, in bank_c1's configuration,
+a switch row drawn with its sources on VSS (LVS).
 Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason; it is not a sign-off.
 `.ci/run` installs what the project uses and runs `make test`.

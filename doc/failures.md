@@ -333,8 +333,23 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   from it. Fix: one run a code, each 200 ns from power-up as in pa_full, side by side. The
   same corner then gave 0.215 dB, with a drift of 0.004 dB or less.
 
+- **OOK run ten times longer than planned.** The 127-bit record took over 10 minutes of CPU
+  a spectrum, because ngspice searches a PWL source of 1270 steps from its start at every
+  time point, and pa_ctrl's 50 MHz clock through d_cosim added a breakpoint every 10 ns.
+  Fix: the bench's codes (C2, C1 from the table, EN) come from a digital vector source
+  through the bridges straight into the model, and the step limit is 5 ns; the fit and both
+  spectra then took 69 s. The shape path through pa_ctrl is checked by the logic's bench.
+
 ## Logic
 
+- **Each bit's code-to-reset wait was one cycle short.** c2 leaves pa_ctrl through an output
+  register, so each new trial code reached c2 in the cycle that det_rst rose: K was in effect
+  0, and each strobe came 100 ns after its code instead of K + 1 + M = 6 cycles (120 ns). The
+  logic's bench found it. A first fix that lengthened every bit to 8 cycles pushed the search
+  to 1000 ns and cal_xtor's measured window past the end of its run. Fix: the next trial code
+  is formed from cmp in the strobe's read cycle, so it reaches c2 a cycle earlier, and the
+  start state lasts N_START + 1 cycles; the search takes 880 ns. cal_xtor at tt then ended at
+  code 10, 0.50 dB from target, as before.
 - **Hold margin of the routed logic at the fast corner.** With the flow's hold margin at
   0.1 ns the routed hold slack was 0.107 ns, because repair aims at the margin with
   placement-stage wire estimates. Fix: a margin of 0.15 ns, which gave 0.220 ns routed.

@@ -59,8 +59,33 @@ in the same sample. No fit result is committed or cached, and every command refi
 | model_fit | the fit alone (`make model`) | the fit's figures |
 | cal_model | fit with the sample's offset, then pa_ctrl by d_cosim on the model: the stored codes first (untrimmed), three searches with the committed references, and the three calibrated levels | level_err_db, untrimmed_db, offset_mv, codes |
 | model_check | fit, the model's nearest code to each level, the model at those codes, and the whole PA on transistors at the same codes (`make compare`) | model_err_db, both P_OUT of each level |
-| ook_model | fit, then 127 bits of PRBS7 at 1 Mb/s through pa_ctrl's shape path and the model, Gaussian-shaped (BT 0.5, 10 codes a bit) and rectangular | sidelobe_db |
+| ook_model | fit, then 127 bits of PRBS7 at 1 Mb/s through the model, Gaussian-shaped (BT 0.5, 10 codes a bit, C1 from the table, EN off below the least code) and rectangular | sidelobe_db |
 | logic | fit at tt, written as the PA table of the logic's behavioural PA | (the logic's figures) |
 
 The model's untrimmed figure uses pa_ctrl's stored codes, which are the codes that the model's
 search finds at tt.
+
+## Results
+
+From `signoff run signoff/dahpa.toml` in the clean-clone CI run of commit 1a2badd. The model
+is fitted from the extracted banks and stage with lo_buf, bias_dac, det and cmp as schematics,
+and model_check's transistor runs are the whole PA, core extracted.
+
+| Corner | Codes of -4 / -6 / -8 dBm | Model P_OUT (dBm) | Transistors P_OUT (dBm) | model_err_db |
+|---|---|---|---|---|
+| tt | 2 / 6 / 11 | -4.12 / -5.90 / -7.98 | -4.01 / -5.81 / -7.91 | 0.114 |
+| ss_hot | 0 / 3 / 8 | -4.57 / -5.94 / -8.19 | -4.67 / -6.12 / -8.40 | 0.215 |
+| ss_cold | 0 / 4 / 9 | -3.99 / -6.07 / -8.20 | -3.94 / -6.04 / -8.19 | 0.049 |
+| ff_cold | 3 / 8 / 13 | -3.88 / -6.07 / -8.04 | -3.74 / -5.96 / -7.96 | 0.144 |
+
+The calibration on the model (cal_model, six fixed-seed samples at each corner) ends within
+0.15 to 0.31 dB of the targets at tt, 0.36 to 0.53 dB at ff_cold and 0.48 to 0.74 dB at
+ss_cold. At ss_hot the worst sample ends 1.47 dB from target, against the specification's
+1.5 dB: with that sample's mismatch the model gives only -5.47 dBm at the full-power code, so
+-4 dBm is out of reach there. The same shortfall of full power at ss_hot under mismatch is in
+the mismatch record of pa_full on transistors. Without calibration, pa_ctrl's stored codes (the codes that
+the search finds at tt) miss their levels by up to 0.31 dB at tt, 0.84 dB at ff_cold, 1.12 dB
+at ss_cold and 2.11 dB at ss_hot (untrimmed_db).
+
+The Gaussian-shaped OOK's first sidelobe (1 to 2 MHz from the carrier) is 26.8 dB below its
+main lobe, and the rectangular OOK's 13.2 dB: 13.6 dB apart.
