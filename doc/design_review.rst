@@ -41,7 +41,7 @@ Findings
      - Coupling of at least 0.85, follower pair and comparator sigma of 0.7 mV each, the
        temperature term carried in the budget.
      - det bench (rows det_drift, det_acq), the offset bench of the detection chain under
-       mismatch (row det_offset, six samples at every corner).
+       mismatch (row det_offset, six samples at every corner, run inside cal_model).
    * - DR4
      - Acquisition and ripple of the peak hold trade against each other: a quiet hold is
        about 2 dB low at a 40 ns strobe.

@@ -134,7 +134,8 @@ def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
 
     offset, offset_mv = 0.0, None
     if with_offset:
-        flip, offset_mv = blocks.need(res["det_offset"], ["vref_flip_mv", "offset_mv"], "det_offset")
+        flip, offset_mv, offset_db = blocks.need(res["det_offset"], ["vref_flip_mv", "offset_mv", "offset_db"],
+                                                 "det_offset")
         offset = refs[1] - flip * 1e-3
 
     p = Params(y2=list(units["y2"]), y1s=list(units["y1s"]), y1d=list(units["y1d"]), y1o=list(units["y1o"]),
@@ -151,6 +152,7 @@ def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
     }
     if offset_mv is not None:
         info["offset_mv"] = offset_mv
+        info["offset_db"] = offset_db
         info["offset_ref_mv"] = offset * 1e3
     return p, info
 

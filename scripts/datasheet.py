@@ -410,17 +410,18 @@ def model_curve(path):
     points = []
     with stream:
         reader = csv.reader(stream)
-        header = next(reader, None)
-        if header != ["code", "pout_dbm", "eff_pct"]:
-            raise DatasheetError(f"{path} has the columns {header}, not code, pout_dbm, eff_pct")
+        header = next(reader, None) or []
+        if not {"code", "pout_dbm", "eff_pct"} <= set(header):
+            raise DatasheetError(f"{path} has the columns {header}, without code, pout_dbm and eff_pct")
+        at = {name: header.index(name) for name in ("code", "pout_dbm", "eff_pct")}
         for record in reader:
             if not record:
                 continue
             try:
-                code, pout, eff = int(record[0]), float(record[1]), float(record[2])
+                code, pout, eff = int(record[at["code"]]), float(record[at["pout_dbm"]]), float(record[at["eff_pct"]])
             except (ValueError, IndexError):
                 raise DatasheetError(f"{path}, line {reader.line_num} can't be read: {record}") from None
-            if len(record) != 3 or not 0 <= code <= 31 or not math.isfinite(pout) or not math.isfinite(eff):
+            if len(record) != len(header) or not 0 <= code <= 31 or not math.isfinite(pout) or not math.isfinite(eff):
                 raise DatasheetError(f"{path}, line {reader.line_num} can't be read: {record}")
             points.append((code, pout, eff))
     if not points:

@@ -50,31 +50,39 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 ## Results
 
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 4641f12
-on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold. In those runs the
-core (pa_stage, bank_c1 and bank_c2) was simulated from its extracted layout, and lo_buf,
-bias_dac, det and cmp from their schematics with junction areas and estimated wire loads,
-as the plan keeps them; signoff marks a figure "on the schematic" as long as any block of
-the run is one. The first sixteen rows are the specification's, the rest the project's own.
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 1a2badd
+on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
+mismatch samples where a row has them. The later commits change only how CI schedules the
+same runs (the number of jobs, the configurations side by side, the fits' blocks one at a
+time, longer time-outs, and the det_offset row reading the offsets that cal_model's samples
+already simulate with the same deck, which were equal to the last digit), the datasheet
+script's reading of a CSV header, and the documents, so they move no figure; CI was not rerun
+whole on them. In those runs the core (pa_stage, bank_c1 and bank_c2) was simulated from its
+extracted layout, and lo_buf, bias_dac, det and cmp from their schematics with junction
+areas and estimated wire loads, as the plan keeps them; signoff marks a figure "on the
+schematic" as long as any block of the run is one. The model rows (level_cal, model_agree,
+ook_sidelobe) come from the envelope model fitted in the same run from those blocks, and
+model_agree compares it with the whole PA on the same netlists. The first sixteen rows are
+the specification's, the rest the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 20.26 | % | ff_cold | 20.26 | 25.785 | met on the schematic |
 | P_OUT into 50 ohm at the full-power code | at least -6 | -4.4902 | dBm | ss_hot | -4.4902 | -2.3643 | met on the schematic |
 | P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.16 | dB | ff_cold | 10.16 | 10.647 | met on the schematic |
-| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 |  | dB |  |  |  | not measured |
+| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 | 1.47 | dB | ss_hot sample 4 | 0.1467 | 1.47 | met on the schematic |
 | Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.2024 | dB | ss_cold | 0.052606 | 0.2024 | met on the schematic |
 | Total supply power at the full-power code | at most 8 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
-| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 |  | dB |  |  |  | not measured |
+| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 | 0.215 | dB | ss_hot | 0.0487 | 0.215 | met on the schematic |
 | Second harmonic at the full-power code | at most -30 | -20.05 | dBc | ss_hot | -23.258 | -20.05 | missed on the schematic (stretch) |
 | Third harmonic at the full-power code | at most -30 | -17.209 | dBc | ff_cold | -26.685 | -17.209 | missed on the schematic (stretch) |
-| Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 |  | dB |  |  |  | not measured (stretch) |
-| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.50241 | dB | tt | 0.50241 | 0.50241 | met on the schematic |
-| The same calibration on transistors at every corner | at most 1.5 | 0.50241 | dB | tt | 0.3966 | 0.50241 | met on the schematic |
-| Self-checking bench of the calibration logic around the PA model: failed checks | at most 0 |  | checks |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 | 13.618 | dB | tt | 13.618 | 13.618 | met on the schematic (stretch) |
+| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.50425 | dB | tt | 0.50425 | 0.50425 | met on the schematic |
+| The same calibration on transistors at every corner | at most 1.5 | 0.50425 | dB | tt | 0.39821 | 0.50425 | met on the schematic |
+| Self-checking bench of the calibration logic around the PA model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
+| Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 | 0.2195 | ns | tt | 0.2195 | 0.2195 | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9862 | V | ff_cold | 1.6254 | 1.9862 | missed on the schematic |
 | Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2361 | V | ff_cold | 1.889 | 2.2361 | missed on the schematic |
 | P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.0051836 | dB | ss_cold | 0.00044247 | 0.0051836 | met on the schematic |
@@ -106,17 +114,23 @@ and one row each, extracted, same run):
 | Smallest step of C2 between successive codes over the mean step, loaded by bank_c1, the detector input and 50 ohm | at least 0.5 | 0.94591 | LSB | ff_cold | 0.94591 | 0.95736 | met |
 | Stage drain efficiency into the full-power network: P_OUT over the stage's supply power | at least 20 | 26.723 | % | ss_hot | 26.723 | 31.115 | met |
 
-At the typical corner (same run, core extracted): P_OUT -2.97 dBm at the full-power code,
+The whole IP ends SIGNOFF OPEN with every failure in signoff/pending, and its four planted
+faults were all caught. At the typical corner (same run, core extracted): P_OUT -2.97 dBm at the full-power code,
 drain efficiency 22.5%, total supply 6.81 mW (buffer 4.38 mW, stage 2.24 mW); span 10.6 dB;
 the -8 dBm calibration on transistors with the logic ends at code 10 and -7.50 dBm. The
 extracted stage puts 155.6 fF on D at tt and about 195 fF at ff_cold (`signoff sim
 signoff/pa_stage.toml pa_stage_cd`), inside the plan's 0.2 pF budget.
 
-Plots (drawn by scripts/plots.py from the raw files of pa_step and cal_xtor at tt in the same
-run, core extracted): doc/img/envelope_steps.png (output envelope through both EN edges and
-both full-range code steps) and doc/img/calibration.png (the -8 dBm search on transistors
-with the logic). Layouts: doc/img/pa_stage.png, doc/img/bank_c1.png and doc/img/bank_c2.png
-(`make layout-png`).
+The datasheet (doc/datasheet.md) is written by `make datasheet` from the same run, with its
+plots: P_OUT and drain efficiency against the C2 code at every corner (model lines, transistor
+points), the envelope through the EN edges and code steps and the -8 dBm search on
+transistors at tt, and the OOK spectra on the model. Layouts: doc/img/pa_stage.png,
+doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`). doc/img/envelope_steps.png
+and doc/img/calibration.png are the same two transistor plots from the CI run of 4641f12.
+
+CI took 131 minutes on this machine's 8 cores, with the whole IP's sign-off 105 minutes and
+its planted faults 23 minutes, against the 30 minutes that the specification aims at. The
+whole-circuit benches and the model's per-sample fits take most of it.
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 
