@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "dahpa_env.osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.I)
 ERROR = re.compile(r"^\s*(error|.*\berror\b:)|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small",
@@ -36,24 +37,36 @@ def corner(default: str) -> tuple[Path, float]:
     return Path(os.environ.get("SIGNOFF_DIR", default)), vdd
 
 
-def compose(deck: Path, params: dict | None = None, osdi: Path | None = None,
-            lines: list[str] | None = None) -> str:
-    """The deck with signoff's header and netlist, its relative includes made absolute."""
+def _body(lines: list[str]) -> list[str]:
+    """A deck's lines with its relative includes and $ROOT made absolute."""
+    out = []
+    for line in lines:
+        line = line.replace("$ROOT", str(ROOT))
+        m = INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(2)):
+            line = f"{m.group(1)}{ROOT / m.group(2)}{m.group(3)}"
+        out.append(line)
+    return out
+
+
+def compose(deck: Path, params: dict | None = None) -> str:
+    """The deck with signoff's header and netlist, and the parameters given."""
     header, netlist = signoff_files()
     text = deck.read_text().splitlines()
     out = [text[0], f".include {header}", f".include {netlist}"]
     for name, value in (params or {}).items():
         out.append(f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}")
-    out += lines or []
-    for line in text[1:]:
-        m = INCLUDE.match(line)
-        if m and not os.path.isabs(m.group(2)):
-            line = f"{m.group(1)}{ROOT / m.group(2)}{m.group(3)}"
-        out.append(line)
-    if osdi is not None:
-        # the compiled model must be loaded before the netlist is read
-        out.insert(1, f".control\npre_osdi {osdi}\n.endc")
-    return "\n".join(out) + "\n"
+    return "\n".join(out + _body(text[1:])) + "\n"
+
+
+def model_deck(deck: Path, card: str, vdd: float) -> str:
+    """A deck of the model alone: the compiled model, the fit's card and the corner's supply."""
+    if not OSDI.is_file():
+        raise BlockError(f"{OSDI} is missing: run make build")
+    text = deck.read_text().splitlines()
+    # the compiled model must be loaded before the netlist is read
+    out = [text[0], f".control\npre_osdi {OSDI}\n.endc", f".param vdd={vdd:g}", card.strip()]
+    return "\n".join(out + _body(text[1:])) + "\n"
 
 
 def run(name: str, text: str, folder: Path) -> dict:

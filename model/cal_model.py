@@ -1,31 +1,13 @@
 from __future__ import annotations
 
-import os
 import sys
-from pathlib import Path
 
 from meas.pa_meas import MeasError
 from model import blocks
 from model.fit import fit, model_card
 from model.network import LEVELS_DBM, to_dbm
 
-OSDI = blocks.ROOT / "build" / "model" / "dahpa_env.osdi"
 VVP = blocks.ROOT / "build" / "cosim" / "dahpa_cosim.vvp"
-
-
-def model_deck(deck: Path, card: str, vdd: float) -> str:
-    """A deck of the model alone: the compiled model, the fit's card and the corner's supply."""
-    for path in (OSDI, VVP):
-        if not path.is_file():
-            raise blocks.BlockError(f"{path} is missing: run make build")
-    text = deck.read_text().replace("$ROOT", str(blocks.ROOT)).splitlines()
-    out = [text[0], f".control\npre_osdi {OSDI}\n.endc", f".param vdd={vdd:g}", card.strip()]
-    for line in text[1:]:
-        m = blocks.INCLUDE.match(line)
-        if m and not os.path.isabs(m.group(2)):
-            line = f"{m.group(1)}{blocks.ROOT / m.group(2)}{m.group(3)}"
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def levels(vals: dict) -> dict:
@@ -54,7 +36,10 @@ def main() -> int:
         p, info = fit(folder, vdd, with_offset=True)
         card = model_card(p, vdd)
         (folder / "dahpa_fit.inc").write_text(card)
-        vals = blocks.run("cal", model_deck(blocks.ROOT / "benches" / "cal_model.sp", card, vdd), folder / "cal")
+        if not VVP.is_file():
+            raise blocks.BlockError(f"{VVP} is missing: run make build")
+        deck = blocks.model_deck(blocks.ROOT / "benches" / "cal_model.sp", card, vdd)
+        vals = blocks.run("cal", deck, folder / "cal")
         res = levels(vals)
     except (blocks.BlockError, MeasError) as e:
         print(f"cal_model: {e}", file=sys.stderr)

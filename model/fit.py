@@ -1,9 +1,7 @@
 from __future__ import annotations
 
-import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -184,26 +182,9 @@ def to_json(p: Params) -> dict:
             "tau_acq": p.tau_acq, "offset_v": p.offset_v}
 
 
-def from_json(d: dict) -> Params:
-    def cx(v):
-        return complex(v[0], v[1])
-
-    return Params(y2=[cx(y) for y in d["y2"]], y1s=[cx(y) for y in d["y1s"]], y1d=[cx(y) for y in d["y1d"]],
-                  y1o=[cx(y) for y in d["y1o"]], ydet=cx(d["ydet"]), ys=cx(d["ys"]), i_s=d["i_s"],
-                  p0_w=d["p0_w"], k_load=d["k_load"], tau_en=d["tau_en"], u_amp=d["u_amp"],
-                  u_ref=d["u_ref"], tau_acq=d["tau_acq"], offset_v=d["offset_v"])
-
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="fit the envelope model at the corner that signoff sets")
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model/fit"))
-    a = ap.parse_args(argv)
-    folder = Path(a.dir)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        print("fit: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
+def main() -> int:
     try:
+        folder, vdd = blocks.corner("build/model/fit")
         p, info = fit(folder, vdd)
     except (blocks.BlockError, MeasError) as e:
         print(f"fit: {e}", file=sys.stderr)

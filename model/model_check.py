@@ -5,7 +5,6 @@ from pathlib import Path
 
 from meas.pa_meas import MeasError, pa_figures, read_raw
 from model import blocks
-from model.cal_model import model_deck
 from model.fit import fit, model_card
 from model.network import F0, LEVELS_DBM, NCODE, read_table, solve, to_dbm
 
@@ -40,7 +39,7 @@ def main() -> int:
         params = {f"code{i}": c for i, c in enumerate(codes)}
         params.update({f"c1code{i}": table[c] for i, c in enumerate(codes)})
         lines = [f".param {k}={v}" for k, v in params.items()]
-        va = blocks.run("model_codes", model_deck(blocks.ROOT / "benches" / "model_codes.sp",
+        va = blocks.run("model_codes", blocks.model_deck(blocks.ROOT / "benches" / "model_codes.sp",
                                                   card + "\n".join(lines), vdd), folder / "model_codes")
         p_model = [to_dbm(a) for a in blocks.need(va, ["a0", "a1", "a2"], "model_codes")]
         deck = blocks.ROOT / "benches" / "model_check.sp"

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -125,8 +126,6 @@ def search(p: Params, table, vref: float) -> int:
 
 def read_table(path) -> list[int]:
     """C1 code for each C2 code, from the logic's generated table."""
-    import re
-
     found = dict((int(a), int(b)) for a, b in
                  re.findall(r"5'd(\d+)\s*:\s*c1_of_c2\s*=\s*5'd(\d+)\s*;", open(path).read()))
     if sorted(found) != list(range(NCODE)):
@@ -136,8 +135,6 @@ def read_table(path) -> list[int]:
 
 def read_levels(path) -> list[float]:
     """VREF - VCM of the -4, -6 and -8 dBm levels, in V, from the benches' include."""
-    import re
-
     text = open(path).read()
     out = []
     for name in ("vref_m4", "vref_m6", "vref_m8"):

@@ -8,7 +8,6 @@ import numpy as np
 
 from meas.pa_meas import MeasError, read_raw
 from model import blocks
-from model.cal_model import model_deck
 from model.fit import fit, model_card
 from model.network import NCODE, read_table, solve
 
@@ -111,7 +110,7 @@ def main() -> int:
             codes = folder / name / "codes.txt"
             codes.write_text(vectors(c, table))
             source = f'.model ookcodes d_source(input_file="{codes}")'
-            jobs[name] = model_deck(deck, card + source, vdd)
+            jobs[name] = blocks.model_deck(deck, card + source, vdd)
         blocks.run_all(jobs, folder, 2)
         levels = {}
         with open(folder / "ook_spectrum.csv", "w") as out:
