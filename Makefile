@@ -14,6 +14,7 @@ STRESS   := build/gen/pa_full.stress.inc build/gen/pa_step.stress.inc
 VVP      := build/cosim/dahpa_cosim.vvp
 RTL      := rtl/pa_ctrl.sv rtl/dahpa_cosim.sv rtl/c1_table.svh
 LAYOUTS  := build/layout/bank_c1.gds build/layout/bank_c2.gds build/layout/pa_stage.gds
+NETLISTS := build/netlist/bank_c1.spice build/netlist/bank_c2.spice build/netlist/pa_stage.spice
 OSDI     := build/model/dahpa_env.osdi
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -28,7 +29,7 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	@touch $@
 
-build: deps $(VVP) $(OSDI) $(STRESS) $(LAYOUTS)
+build: deps $(VVP) $(OSDI) $(STRESS) $(LAYOUTS) $(NETLISTS)
 
 $(OSDI): model/dahpa_env.va
 	@mkdir -p $(dir $@)
@@ -49,6 +50,13 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice
 	@test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
 layout: $(LAYOUTS)
+
+# What signoff/dahpa.toml simulates for a drawn block: Magic's extraction through the block's own
+# configuration (signoff extract), with its parallel fingers merged (scripts/parallel.py)
+build/netlist/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml scripts/parallel.py
+	@mkdir -p build/netlist
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/parallel.py build/extracted/$*.spice -o $@
 
 extract: layout
 	signoff extract signoff/bank_c1.toml bank_c1
