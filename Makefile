@@ -96,13 +96,14 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # signoff/dahpa.toml runs for most of CI, so the drawn blocks' configurations run beside it;
-# each writes its own log, printed in turn at the end. signoff gives each planted fault an
-# equal share of its cores, and the model's faulted bench reruns at four corners, so the
-# whole IP runs with 16 (twice the machine) to plant the faults at once and to start the
-# long whole-circuit benches early.
+# each writes its own log, printed in turn at the end. signoff starts the runs of the whole IP
+# in the order of its rows, so with as many jobs as cores the longest (cal_xtor) would start
+# only after the 24 mismatch samples of cal_model. With 48 jobs every run starts at once and
+# the cores are shared among them, and each planted fault gets 12, which lets the model's
+# faulted bench rerun its four corners at once.
 signoff: build
 	@mkdir -p build/logs; status=0; \
-	signoff run -j 16 signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \
+	signoff run -j 48 signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \
 	for c in $(filter-out signoff/dahpa.toml,$(CONFIGS)); do \
 	  signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 || status=1; done; \
 	wait $$whole || status=1; \

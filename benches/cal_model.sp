@@ -53,7 +53,11 @@ N1 c2_4 c2_3 c2_2 c2_1 c2_0 c1_4 c1_3 c1_2 c1_1 c1_0 en vref vcm det_rst out cmp
 
 .control
 set num_threads=1
-tran 0.1n 4900n
+* A 0.5 ns step limit: with the default (the 0.1 ns print step) two mismatch samples of one CI
+* run took over 30 minutes here, and one timed out, with ngspice rejecting step after step
+* at a clock edge of the 20 ns clock; with 0.5 ns they and a typical sample printed the same
+* levels and codes to seven digits as with 0.05 ns, in 5 to 16 s.
+tran 0.1n 4900n 0 0.5n
 let code = v(c2_4)*16 + v(c2_3)*8 + v(c2_2)*4 + v(c2_1)*2 + v(c2_0)
 let code = code/v(vdd)
 meas tran a_def0 find v(out) at=340n
