@@ -48,15 +48,21 @@ aout [d_done d_cclk d_drst d_den d_en d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
 +    [cal_done cmp_clk det_rst det_en en c1_4 c1_3 c1_2 c1_1 c1_0
 +     c2_4 c2_3 c2_2 c2_1 c2_0] dbr
 
+* ngspice tightens trtol to 1 whenever XSPICE devices are present. Here they are only the
+* logic's pins, which move on 20 ns clock edges, so the analog default of 7 is kept. On one
+* slow mismatch sample its first 2000 ns took 19 s without it and 0.7 s with it, and the whole
+* run printed the same levels and codes to seven digits.
+.option xtrtol=7
+
 * MODEL
 N1 c2_4 c2_3 c2_2 c2_1 c2_0 c1_4 c1_3 c1_2 c1_1 c1_0 en vref vcm det_rst out cmp dahpa_fit
 
 .control
 set num_threads=1
 * A 0.5 ns step limit: with the default (the 0.1 ns print step) two mismatch samples of one CI
-* run took over 30 minutes here, and one timed out, with ngspice rejecting step after step
-* at a clock edge of the 20 ns clock; with 0.5 ns they and a typical sample printed the same
-* levels and codes to seven digits as with 0.05 ns, in 5 to 16 s.
+* run took over 30 minutes here, and one timed out, stalled just before an edge of the 20 ns
+* clock; with 0.5 ns they and a typical sample printed the same levels and codes to seven
+* digits as with 0.05 ns, in 5 to 16 s.
 tran 0.1n 4900n 0 0.5n
 let code = v(c2_4)*16 + v(c2_3)*8 + v(c2_2)*4 + v(c2_1)*2 + v(c2_0)
 let code = code/v(vdd)

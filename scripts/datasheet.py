@@ -283,7 +283,7 @@ def commit_line(run, root):
 
 def drawn_cells(run):
     inputs = run.report.get("inputs", {})
-    extracted = [cell["name"] for cell in run.cells if cell.get("layout") in inputs]
+    extracted = [cell["name"] for cell in run.cells if inputs.keys() & {cell.get("layout"), cell.get("extracted")} - {None}]
     plain = [cell["name"] for cell in run.cells if cell["name"] not in extracted]
     return extracted, plain
 
@@ -302,6 +302,9 @@ def blocks_note(run):
         return f"Every block ({words(plain)}) was simulated from its schematic in this run."
     verb = "was" if len(extracted) == 1 else "were"
     text = f"In this run {words(extracted)} {verb} simulated from extracted layout"
+    merged = [name for name in extracted if next(c for c in run.cells if c["name"] == name).get("extracted")]
+    if merged:
+        text += f" ({words(merged)}: Magic's extraction with its parallel fingers merged, scripts/parallel.py)"
     if plain:
         text += f", and {words(plain)} from their schematics. A figure of a bench with any block on its schematic is marked schematic"
     return text + "."

@@ -142,7 +142,8 @@ What is not met, or not built yet, is listed in `signoff/pending`, which CI prin
     make test    # the tests: the Python tests, then signoff on every configuration
 
 Both install what they use (Python packages from requirements.txt) and build what they
-need (the logic for d_cosim, the compiled model, the benches' stress snippets, the layouts).
+need (the logic for d_cosim, the compiled model, the benches' stress snippets, the layouts
+and the netlists that the whole IP simulates for them).
 Other targets:
 
 | Target | What it does |
@@ -166,6 +167,11 @@ The project needs `signoff` (installed on the machine; `signoff help`), which ru
 bench at every corner of the locked limits file and judges each row of the specification.
 `signoff/dahpa.toml` holds the whole IP; `signoff/pa_stage.toml`, `signoff/bank_c1.toml` and
 `signoff/bank_c2.toml` hold the drawn blocks (DRC, LVS, extraction and one row each). The
+whole IP simulates each drawn block from Magic's extraction (`signoff extract` through the
+block's own configuration) with its parallel fingers merged into one instance each by
+`scripts/parallel.py` (m = mult = fingers, so that the kit's mismatch term scales as for
+separate fingers), which signoff takes as the project's own extraction: it must match the
+schematic and hold at least half of the capacitance that Magic finds. The
 model's benches (cal_model, model_check, ook_model) and the logic's (logic, flow) are
 commands that signoff runs at each corner, or once where no corner bears on them; each fits
 or simulates what it needs itself. Five planted faults, each a patch that signoff applies to

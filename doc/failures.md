@@ -360,7 +360,7 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   took 131 minutes here (873 CPU-minutes on 8 cores), and the next CI run was stopped at
   its 7200 s limit inside the whole IP's sign-off. Two causes. Magic writes each finger of
   a drawn transistor as an instance of its own, so the extracted stage and banks reached
-  ngspice as 385 transistors where the schematics have 60, and every whole-IP run paid for
+  ngspice as 268 transistors where their schematics have 89, and every whole-IP run paid for
   it (cal_xtor 32 and pa_step 25 minutes a corner alone at tt). And signoff starts its runs
   in the order of the rows, so with 16 jobs the four cal_xtor runs waited behind the 24
   mismatch samples of cal_model and started half an hour in. Fix: the whole IP simulates
@@ -369,12 +369,13 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   tt, pa_full took 4.2 minutes against 7.4 and printed the same figures to five digits. CI
   runs the whole IP with 48 jobs, so that every run starts at once, with time-outs set for a
   share of the cores.
-- **A calibration on the model that took half an hour.** In the first CI run with merged
-  fingers, two mismatch samples of cal_model (ss_cold sample 1, ff_cold sample 2) ran their
-  search on the model for over 30 minutes, and the second was stopped at the bench's
-  40-minute limit, where the other samples took under 5. Stopped in a debugger, ngspice was
-  stepping the Icarus side again and again near 724.5 ns, just before an edge of the 20 ns
-  clock, while every analog node of the model stood still: it rejected step after step
-  there. The cause inside ngspice was not traced. Fix: a 0.5 ns step limit in place of the
-  default 0.1 ns print step. Both samples and a typical one then took 5 to 16 s and printed
-  the same levels and codes to seven digits as with a 0.05 ns limit.
+- **A calibration deck on the model that took half an hour.** In the first clean-clone run
+  with merged fingers, two mismatch samples of cal_model (ss_cold sample 1, ff_cold
+  sample 2) ran their deck on the model for over 30 minutes, and the second was stopped at
+  the bench's 40-minute limit, where the other samples took under 5. A copy of the first
+  sample's deck stalled near 724.5 ns, while the untrimmed -8 dBm code was on and just
+  before an edge of the 20 ns clock, with every analog node of the model standing still;
+  stopped in a debugger, ngspice was stepping the Icarus side again and again, and ngspice's step command, asked for 2000 steps
+  there, added one time point. The cause inside ngspice was not traced. Fix: a 0.5 ns step
+  limit in place of the default 0.1 ns print step. Both samples and a typical one then took
+  5 to 16 s and printed the same levels and codes to seven digits as with a 0.05 ns limit.
