@@ -178,9 +178,9 @@ Where each finding stands
 -------------------------
 
 The figures are from `signoff run signoff/dahpa.toml` inside `.ci/run` on a clean clone of
-commit 1a2badd. pa_stage, bank_c1 and bank_c2 were simulated from their extracted layouts,
-lo_buf, bias_dac, det and cmp from their schematics with estimated wire loads; "every
-corner" means tt, ss_hot, ss_cold and ff_cold.
+commit 3c9bf84. pa_stage, bank_c1 and bank_c2 were simulated from their extracted layouts
+(Magic's extraction with parallel fingers merged), lo_buf, bias_dac, det and cmp from their
+schematics with estimated wire loads; "every corner" means tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ corner" means tt, ss_hot, ss_cold and ff_cold.
        not kept (failure notes).
    * - DR8
      - Met: pa_ctrl's own search on the model (cal_model, six samples at every corner) ends
-       within 0.15 to 0.74 dB of the targets, except one ss_hot sample at 1.47 dB against
+       within 0.15 to 1.10 dB of the targets, and 1.33 dB at the worst ss_hot sample against
        1.5 dB, where -4 dBm is beyond the model's full power with that sample's mismatch. The
        model is within 0.114 / 0.215 / 0.049 / 0.144 dB of the whole PA on transistors at the
        three level codes (model_check).

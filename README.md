@@ -50,30 +50,27 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 ## Results
 
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 1a2badd
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 3c9bf84
 on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
-mismatch samples where a row has them. The later commits change only how CI schedules the
-same runs (the number of jobs, the configurations side by side, the fits' blocks one at a
-time, longer time-outs, and the det_offset row reading the offsets that cal_model's samples
-already simulate with the same deck, which were equal to the last digit), the datasheet
-script's reading of a CSV header, and the documents, so they move no figure; CI was not rerun
-whole on them. In those runs the core (pa_stage, bank_c1 and bank_c2) was simulated from its
-extracted layout, and lo_buf, bias_dac, det and cmp from their schematics with junction
-areas and estimated wire loads, as the plan keeps them; signoff marks a figure "on the
-schematic" as long as any block of the run is one. The model rows (level_cal, model_agree,
-ook_sidelobe) come from the envelope model fitted in the same run from those blocks, and
-model_agree compares it with the whole PA on the same netlists. The first sixteen rows are
-the specification's, the rest the project's own.
+mismatch samples where a row has them. The later commits change only the documents and the
+datasheet (written from this run), so they move no figure. In this run the core (pa_stage,
+bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction with
+parallel fingers merged), and lo_buf, bias_dac, det and cmp from their schematics with
+junction areas and estimated wire loads, as the plan keeps them; signoff marks a figure "on
+the schematic" as long as any block of the run is one. The model rows (level_cal,
+model_agree, ook_sidelobe) come from the envelope model fitted in the same run from those
+blocks, and model_agree compares it with the whole PA on the same netlists. The first
+sixteen rows are the specification's, the rest the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 20.26 | % | ff_cold | 20.26 | 25.785 | met on the schematic |
 | P_OUT into 50 ohm at the full-power code | at least -6 | -4.4902 | dBm | ss_hot | -4.4902 | -2.3643 | met on the schematic |
 | P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.16 | dB | ff_cold | 10.16 | 10.647 | met on the schematic |
-| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 | 1.47 | dB | ss_hot sample 4 | 0.1467 | 1.47 | met on the schematic |
+| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 | 1.3302 | dB | ss_hot sample 4 | 0.1456 | 1.3302 | met on the schematic |
 | Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.2024 | dB | ss_cold | 0.052606 | 0.2024 | met on the schematic |
 | Total supply power at the full-power code | at most 8 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
-| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 | 0.215 | dB | ss_hot | 0.0487 | 0.215 | met on the schematic |
+| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 | 0.2151 | dB | ss_hot | 0.0494 | 0.2151 | met on the schematic |
 | Second harmonic at the full-power code | at most -30 | -20.05 | dBc | ss_hot | -23.258 | -20.05 | missed on the schematic (stretch) |
 | Third harmonic at the full-power code | at most -30 | -17.209 | dBc | ff_cold | -26.685 | -17.209 | missed on the schematic (stretch) |
 | Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 | 13.618 | dB | tt | 13.618 | 13.618 | met on the schematic (stretch) |
@@ -128,9 +125,10 @@ transistors at tt, and the OOK spectra on the model. Layouts: doc/img/pa_stage.p
 doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`). doc/img/envelope_steps.png
 and doc/img/calibration.png are the same two transistor plots from the CI run of 4641f12.
 
-CI took 131 minutes on this machine's 8 cores, with the whole IP's sign-off 105 minutes and
-its planted faults 23 minutes, against the 30 minutes that the specification aims at. The
-whole-circuit benches and the model's per-sample fits take most of it.
+CI (`.ci/run` on a clean clone of 3c9bf84, the run above) took 73 minutes on this machine's 8
+cores (548 CPU-minutes), with the whole IP's sign-off 61 minutes and its planted faults 12
+minutes, against the 30 minutes that the specification aims at. The whole-circuit benches,
+model_check's transistor runs and the model's fits for each mismatch sample take most of it.
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 

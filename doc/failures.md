@@ -368,7 +368,13 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   m = mult = fingers, so the kit's mismatch term keeps its 1/sqrt(N)); run side by side at
   tt, pa_full took 4.2 minutes against 7.4 and printed the same figures to five digits. CI
   runs the whole IP with 48 jobs, so that every run starts at once, with time-outs set for a
-  share of the cores.
+  share of the cores. The clean-clone run of that took 79 minutes (544 CPU-minutes, with a
+  logic bench run beside its faults), with the cal_xtor runs finishing alone on half the
+  machine for about the last 10 minutes of the sign-off, since every run had shared the
+  cores equally; the model's and the logic's
+  commands now run at nice 10, so that the long decks take the cores first. The clean-clone
+  run with that took 73 minutes (548 CPU-minutes; sign-off 61, faults 12): the decks ended
+  51 minutes in, and the model's runs, now the tail, 10 minutes later.
 - **A calibration deck on the model that took half an hour.** In the first clean-clone run
   with merged fingers, two mismatch samples of cal_model (ss_cold sample 1, ff_cold
   sample 2) ran their deck on the model for over 30 minutes, and the second was stopped at

@@ -67,9 +67,10 @@ search finds at tt.
 
 ## Results
 
-From `signoff run signoff/dahpa.toml` in the clean-clone CI run of commit 1a2badd. The model
-is fitted from the extracted banks and stage with lo_buf, bias_dac, det and cmp as schematics,
-and model_check's transistor runs are the whole PA, core extracted.
+From `signoff run signoff/dahpa.toml` in the clean-clone CI run of commit 3c9bf84. The model
+is fitted from the extracted banks and stage (Magic's extraction with parallel fingers
+merged) with lo_buf, bias_dac, det and cmp as schematics, and model_check's transistor runs
+are the whole PA, core extracted.
 
 | Corner | Codes of -4 / -6 / -8 dBm | Model P_OUT (dBm) | Transistors P_OUT (dBm) | model_err_db |
 |---|---|---|---|---|
@@ -79,13 +80,13 @@ and model_check's transistor runs are the whole PA, core extracted.
 | ff_cold | 3 / 8 / 13 | -3.88 / -6.07 / -8.04 | -3.74 / -5.96 / -7.96 | 0.144 |
 
 The calibration on the model (cal_model, six fixed-seed samples at each corner) ends within
-0.15 to 0.31 dB of the targets at tt, 0.36 to 0.53 dB at ff_cold and 0.48 to 0.74 dB at
-ss_cold. At ss_hot the worst sample ends 1.47 dB from target, against the specification's
-1.5 dB: with that sample's mismatch the model gives only -5.47 dBm at the full-power code, so
--4 dBm is out of reach there. The same shortfall of full power at ss_hot under mismatch is in
-the mismatch record of pa_full on transistors. Without calibration, pa_ctrl's stored codes (the codes that
-the search finds at tt) miss their levels by up to 0.31 dB at tt, 0.84 dB at ff_cold, 1.12 dB
-at ss_cold and 2.11 dB at ss_hot (untrimmed_db).
+0.15 to 0.32 dB of the targets at tt, 0.37 to 0.54 dB at ff_cold and 0.48 to 1.10 dB at
+ss_cold. At ss_hot the samples end 0.40 to 1.33 dB from target, against the specification's
+1.5 dB: the worst, sample 4, gives only -5.33 dBm at the full-power code, so -4 dBm is out of
+reach there. The same shortfall of full power at ss_hot under mismatch is in the mismatch
+record of pa_full on transistors. Without calibration, pa_ctrl's stored codes (the codes that
+the search finds at tt) miss their levels by up to 0.32 dB at tt, 0.85 dB at ff_cold, 1.10 dB
+at ss_cold and 2.00 dB at ss_hot (untrimmed_db).
 
 The Gaussian-shaped OOK's first sidelobe (1 to 2 MHz from the carrier) is 26.8 dB below its
 main lobe, and the rectangular OOK's 13.2 dB: 13.6 dB apart.
