@@ -58,10 +58,7 @@ build/netlist/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml scripts/p
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) scripts/parallel.py build/extracted/$*.spice -o $@
 
-extract: layout
-	signoff extract signoff/bank_c1.toml bank_c1
-	signoff extract signoff/bank_c2.toml bank_c2
-	signoff extract signoff/pa_stage.toml pa_stage
+extract: $(NETLISTS)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/bank_c1.gds doc/img/bank_c1.png

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""The netlist that the whole-IP benches simulate for a drawn block: Magic's extraction with
-each set of parallel fingers written as one instance.
-
-Magic writes a multi-finger transistor as one instance a finger, so the drawn stage and banks
-reach ngspice as 385 transistors where the schematic has a few dozen. Fingers of one kit model
-with the same gate, bulk, drain-source pair and sizes are one device with m = N: the currents,
-charges and junction areas (averaged per side, so each side's total stays) are the same, and
-mult = N gives the kit's mismatch term its 1/sqrt(N), as N separate draws would. MIM units with
-the same plates and size merge the same way. Nets, wiring capacitors, resistors and every other
-line pass unchanged. A line that is not understood stops the run.
-
-    python3 scripts/parallel.py build/extracted/pa_stage.spice -o build/netlist/pa_stage.spice
-"""
 import argparse
 import sys
 
@@ -53,6 +40,10 @@ def parse_device(line):
     return words[0], words[1:i], words[i], params
 
 
+# Fingers with one model, gate, bulk, drain-source pair and size become one instance with
+# m = N. Junction areas are averaged per side, so each side's total stays. mult = N is given
+# too, because the kit's mismatch term divides by sqrt(mult) and m alone would give N fingers
+# a single draw.
 def merge_key(nets, model, params):
     """What fingers must share to be one device, and the finger's params with its sides in key order."""
     m = model.lower()
@@ -147,7 +138,7 @@ def merge(text):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="Merge the parallel fingers of an extracted netlist")
     ap.add_argument("netlist")
     ap.add_argument("-o", "--out", required=True)
     a = ap.parse_args(argv)

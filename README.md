@@ -153,7 +153,7 @@ Other targets:
 | `make logic` | the logic's self-checking bench and reset test in Icarus (build/logic) |
 | `make flow` | pa_ctrl through the stock OpenROAD flow, sky130hd, slow and fast corners (build/flow) |
 | `make datasheet` | writes doc/datasheet.md and its plots from a signoff run (`RUN=folder`, default build/signoff/dahpa) |
-| `make layout`, `make extract` | draws pa_stage, bank_c1 and bank_c2 in Magic into build/layout, and extracts them |
+| `make layout`, `make extract` | draws pa_stage, bank_c1 and bank_c2 in Magic into build/layout, and extracts them (build/extracted, and merged into build/netlist) |
 | `make layout-png` | writes the layout plots doc/img/pa_stage.png, bank_c1.png and bank_c2.png |
 | `make table` | rewrites the C1 table from the extracted banks and the extracted stage's capacitance at D, at tt |
 | `make crossings` | the blocks' benches and pa_full at the range's crossings, outside CI |
