@@ -52,8 +52,9 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
 (build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 3c9bf84
 on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
-mismatch samples where a row has them. The later commits change only the documents and the
-datasheet (written from this run), so they move no figure. In this run the core (pa_stage,
+mismatch samples where a row has them. The later commits change only the documents, the
+datasheet (written from this run), the comments of scripts/parallel.py (whose output is
+unchanged) and the `make extract` target, which CI does not use, so they move no figure. In this run the core (pa_stage,
 bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction with
 parallel fingers merged), and lo_buf, bias_dac, det and cmp from their schematics with
 junction areas and estimated wire loads, as the plan keeps them; signoff marks a figure "on
