@@ -93,14 +93,11 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # signoff/dahpa.toml runs for most of CI, so the drawn blocks' configurations run beside it;
-# each writes its own log, printed in turn at the end. signoff starts the runs of the whole IP
-# in the order of its rows, so with as many jobs as cores the longest (cal_xtor) would start
-# only after the 24 mismatch samples of cal_model. With 48 jobs every run starts at once and
-# the cores are shared among them, and each planted fault gets 12, which lets the model's
-# faulted bench rerun its four corners at once.
+# each writes its own log, printed in turn at the end. The whole IP runs as many jobs as the
+# machine has cores: 48 jobs at once cost about 8% more CPU time a run than one job a core.
 signoff: build
 	@mkdir -p build/logs; status=0; \
-	signoff run -j 48 signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \
+	signoff run -j $$(nproc) signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \
 	for c in $(filter-out signoff/dahpa.toml,$(CONFIGS)); do \
 	  signoff run $$c > build/logs/$$(basename $$c .toml).log 2>&1 || status=1; done; \
 	wait $$whole || status=1; \
@@ -123,12 +120,13 @@ table: deps layout
 
 # outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
 CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full
-CROSS_CORNERS := ff_hot_low,ss_passlow,ff_passhigh
+CROSS_CORNERS := tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_hot_low,ff_high_hot,ss_passlow,ff_passhigh
 crossings: build
 	signoff sim crossings/dahpa.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS)
 
 mismatch: build
-	signoff sim mismatch/dahpa.toml pa_full --corner tt,ss_hot
+	signoff sim mismatch/dahpa.toml pa_full --out build/signoff/dahpa-mismatch-pa_full
+	signoff sim mismatch/dahpa.toml model_check --out build/signoff/dahpa-mismatch-model_check
 
 # doc/datasheet.md and its plots from a sign-off run folder (RUN=FOLDER for another run)
 RUN ?= build/signoff/dahpa

@@ -44,33 +44,53 @@ let amp = a8/$gin
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 
 * BISECTION OF VREF
-* VREF - VCM - vref_m8 is searched between -16 and +16 mV in ten reads, to 31 uV. OUT high
-* means DETP > DETN, so VREF is raised.
-set lo = -16e-3
-set hi = 16e-3
+* VREF - VCM - vref_m8 is searched between -4 and +4 mV in six reads, to 125 uV. If every
+* read falls on one side, the flip is beyond 4 mV and seven more reads search out to 16 mV.
+* OUT high means DETP > DETN, so VREF is raised.
+set lo = -4e-3
+set hi = 4e-3
 set k = 0
-repeat 10
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  let vr = vcm + dv8 + $mid
-  alter @vref[dc] = $&vr
-  tran 10p 119n
-  meas tran dec find v(out) at=118n
-  meas tran pk avg v(detp) from=98n to=108n
-  meas tran nk avg v(detn) from=98n to=108n
-  if $k eq 0
-    set n_first = "$&nk"
-    set v_first = $mid
+set moved_lo = 0
+set moved_hi = 0
+set wide = 0
+repeat 13
+  if $k eq 6
+    if $moved_lo eq 0
+      set hi = -4e-3
+      set lo = -16e-3
+      set wide = 1
+    end
+    if $moved_hi eq 0
+      set lo = 4e-3
+      set hi = 16e-3
+      set wide = 1
+    end
   end
-  if $k eq 1
-    set n_second = "$&nk"
-    set v_second = $mid
-  end
-  set p8 = "$&pk"
-  if dec > 0.9
-    set lo = $mid
-  else
-    set hi = $mid
+  if $k lt 6 | $wide eq 1
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    let vr = vcm + dv8 + $mid
+    alter @vref[dc] = $&vr
+    tran 10p 119n
+    meas tran dec find v(out) at=118n
+    meas tran pk avg v(detp) from=98n to=108n
+    meas tran nk avg v(detn) from=98n to=108n
+    if $k eq 0
+      set n_first = "$&nk"
+      set v_first = $mid
+    end
+    if $k eq 1
+      set n_second = "$&nk"
+      set v_second = $mid
+    end
+    set p8 = "$&pk"
+    if dec > 0.9
+      set lo = $mid
+      set moved_lo = 1
+    else
+      set hi = $mid
+      set moved_hi = 1
+    end
   end
   let kn = $k + 1
   set k = "$&kn"

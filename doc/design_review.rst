@@ -138,6 +138,90 @@ Findings
      - The opposite device is on before D passes its rail, at every code, by the drive's
        timing; no clamp.
      - pa_step's vstress_v and D's minimum and maximum at both codes, at every corner.
+   * - DR18
+     - The cascode nodes took about half of the stage's power, so the headline row held by
+       0.3 points (20.29% at ss_hot, 20.26% at ff_cold, extracted): each cascode and its
+       main device were separate contacted arrays joined in metal, about 0.3 pF on sp swung
+       0.85 V a cycle.
+     - high
+     - Each cascode pair is a series stack on one diffusion, its inner node uncontacted and
+       without metal. The cascode gate taps follow D's traced excursion, and the C1 table is
+       regenerated from the new extracted stage.
+     - The stage's loss budget (pa_loss at tt, ss_hot and ff_cold, doc/loss_budget.md);
+       eff_full and eff_mc at every corner they name.
+   * - DR19
+     - VM was set open loop, off centre (0.57 of VDDPA at ss_hot) and moved by the bias
+       replicas' mismatch: three of six samples fell below 20% at ss_hot (16.1% worst).
+     - high
+     - VM centred so that D has equal headroom to both rails, and bias replicas sized so
+       that mismatch moves VBN and VBP by a few mV.
+     - Row eff_mc (six samples at ss_hot and ff_cold, vm_v printed); `make mismatch` at
+       every corner (doc/mismatch.md).
+   * - DR20
+     - Full power at ss_hot was -4.49 dBm, so the -4 dBm search ended at code 0 already
+       0.49 dB off, and level_cal passed only on the model.
+     - high
+     - More full power at the slow corner, with C2's least value (the detector's load at OUT
+       included) set for it.
+     - Row pout_margin at every corner; model_check at ss_hot with six samples in
+       `make mismatch` (doc/mismatch.md).
+   * - DR21
+     - The P replica's feed followed the supply, so its current doubled from ss_cold to
+       ff_cold and the dead time at the stage gates moved about 6 ps an edge with it.
+     - medium
+     - Both replicas fed from a current that does not follow VDD.
+     - Rows bias_vt_n, bias_vt_p, drive_dead_rise and drive_dead_fall at every corner; the
+       crossings (doc/crossings.md).
+   * - DR22
+     - The bank drivers ran rail to rail on VDD at 1.98 V: 1.986 V across bank_c1's bit-1
+       input inverter and 2.236 V across bank_c2's bit-2 input inverter after the 31 to 0 step,
+       at ff_cold.
+     - medium
+     - bank_c2's gates from a ratioed rail near 0.9 VDD, lowered rails and shields for the
+       input inverters only, then pa_step at ss_cold and ff_cold.
+     - Rows vstress_full, vstress_step and settle at every corner.
+   * - DR23
+     - The headline row is judged on the schematic, because lo_buf, bias_dac, det and cmp are
+       not drawn, and lo_buf drives the stage's coupling caps directly.
+     - high
+     - lo_buf drawn and extracted first, then bias_dac, det and cmp.
+     - lo_buf's own analog configuration (DRC, LVS, one row); eff_full with lo_buf extracted.
+   * - DR24
+     - The stage's block bench took its biases typed in per corner, which went stale with
+       every change of bias_dac.
+     - low
+     - The stage's bench biases the stage through bias_dac at its default codes.
+     - Row stage_eff in the stage's own configuration.
+   * - DR25
+     - The detector's sinks hang from a self-biased beta multiplier with a start-up device,
+       where the plan said that no bias had a second stable state.
+     - low
+     - None needed: from zero current the start-up device always raises the start-up node, no
+       state holds the sinks' gate line high with the core off, and the 4x pair keeps about
+       0.25 V of Vds at ss_cold. The plan now names this bias.
+     - Rows det_startup, det_sink and det_startup_off at every corner (supply ramp, EN rise,
+       zero-current start).
+   * - DR26
+     - CI's cost depended on the machine: one clean-clone run took 23 minutes on one 8-core
+       machine and 73 on another, against a 120-minute limit.
+     - medium
+     - A budget in a unit that every machine shares: CI's CPU time over that of one pa_full
+       run at tt alone on the same machine, at most 100.
+     - The clean-clone CI run's CPU time and a timed pa_full at tt (README).
+   * - DR27
+     - The layout scripts shared a channel router in the primitives file, where each block's
+       script should draw its own wires.
+     - low
+     - Each block's script draws its own straps, and the primitives file keeps device
+       placement, via stacks, guard rings and the banks' unit arrays.
+     - The scripts, and each drawn block's DRC and LVS.
+   * - DR28
+     - The search kept a bit while the power was above the target, so it ended on the last
+       code above it, up to a whole C2 step high (cal_xtor at tt: code 10, -7.50 dBm).
+     - medium
+     - Each level's committed reference sits at the target less half the local C2 step, so
+       the rounding error is about half a step either way.
+     - Rows func_tt, func and level_cal.
 
 Cases of the second review
 --------------------------

@@ -108,13 +108,15 @@ def detector_points(vals):
     return amps, refs, blocks.need(vals, ["tau_ns"], "det")[0] * 1e-9
 
 
-def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
-    """Runs the blocks in folder and returns (Params, figures of the fit)."""
+def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1, detector: bool = True):
+    """Runs the blocks in folder and returns (Params, figures of the fit). Without detector, the
+    detector's transfer keeps the model's defaults: P_OUT does not depend on it."""
     decks, _ = stage_decks()
     loads = [(r, stage_decks()[1]) for r in STAGE_LOADS]
     decks["banks"] = blocks.compose(BENCHES / "banks.sp")
     decks["stage_cd"] = blocks.compose(BENCHES / "pa_stage_cd.sp")
-    decks["det"] = blocks.compose(BENCHES / "det.sp")
+    if detector:
+        decks["det"] = blocks.compose(BENCHES / "det.sp")
     decks["det_load"] = blocks.compose(BENCHES / "fit_det_load.sp")
     if with_offset:
         decks["det_offset"] = blocks.compose(BENCHES / "det_offset.sp")
@@ -122,7 +124,10 @@ def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
     res = blocks.run_all({n: decks[n] for n in order}, folder, workers)
 
     units, resid = bank_units(res["banks"])
-    amps, refs, tau_acq = detector_points(res["det"])
+    detector_fit = {}
+    if detector:
+        amps, refs, tau_acq = detector_points(res["det"])
+        detector_fit = {"u_amp": amps, "u_ref": refs, "tau_acq": tau_acq}
     gdet, bdet = blocks.need(res["det_load"], ["ydet_g", "ydet_b"], "det_load")
     c_par = blocks.need(res["stage_cd"], ["cd_ff"], "stage_cd")[0] * 1e-15
     runs = [stage_run(folder / f"stage_{int(r)}", vdd) for r in STAGE_LOADS]
@@ -134,11 +139,11 @@ def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
     if with_offset:
         flip, offset_mv, offset_db = blocks.need(res["det_offset"], ["vref_flip_mv", "offset_mv", "offset_db"],
                                                  "det_offset")
-        offset = refs[1] - flip * 1e-3
+        offset = detector_fit["u_ref"][1] - flip * 1e-3
 
     p = Params(y2=list(units["y2"]), y1s=list(units["y1s"]), y1d=list(units["y1d"]), y1o=list(units["y1o"]),
                ydet=complex(gdet, bdet), ys=ys, i_s=i_s, p0_w=p0, k_load=k, tau_en=runs[0][2],
-               u_amp=amps, u_ref=refs, tau_acq=tau_acq, offset_v=offset)
+               offset_v=offset, **detector_fit)
     info = {
         "bank_misfit_pct": 100 * resid,
         "stage_cpar_ff": ys.imag / W * 1e15,
@@ -146,8 +151,9 @@ def fit(folder: Path, vdd: float, with_offset: bool = False, workers: int = 1):
         "stage_i_ma": i_s * 1e3,
         "stage_vd_v": [abs(r[0]) for r in runs],
         "tau_en_ns": runs[0][2] * 1e9,
-        "tau_acq_ns": tau_acq * 1e9,
     }
+    if detector:
+        info["tau_acq_ns"] = detector_fit["tau_acq"] * 1e9
     if offset_mv is not None:
         info["offset_mv"] = offset_mv
         info["offset_db"] = offset_db

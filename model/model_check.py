@@ -3,7 +3,9 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from meas.pa_meas import MeasError, pa_figures, read_raw
+import numpy as np
+
+from meas.pa_meas import MeasError, mean_power, pa_figures, read_raw
 from model import blocks
 from model.fit import fit, model_card
 from model.network import F0, LEVELS_DBM, NCODE, read_table, solve, to_dbm
@@ -19,21 +21,26 @@ def level_codes(p, table):
     return codes, curve
 
 
-def transistor_pout(raw: Path):
-    """P_OUT over the last 40 cycles, and its drift between their two halves."""
-    tr = read_raw(str(raw), ["v(out)"])
+def transistor_pout(raw: Path, vdd: float):
+    """P_OUT over the last 40 cycles, its drift between their two halves, and the drain
+    efficiency over the same window."""
+    tr = read_raw(str(raw), ["v(out)", "i(vddpa)"])
     t, v = tr["time"], tr["v(out)"]
     start = T_END - CYCLES / F0 * (1 + 1e-9)
     early = pa_figures(t, v, start, F0, CYCLES // 2).pout_dbm
     late = pa_figures(t, v, start + CYCLES / 2 / F0, F0, CYCLES // 2).pout_dbm
-    return pa_figures(t, v, start, F0, CYCLES).pout_dbm, late - early
+    pout = pa_figures(t, v, start, F0, CYCLES).pout_dbm
+    p_stage = mean_power(t, np.full_like(t, vdd), tr["i(vddpa)"], start, F0, CYCLES)
+    if p_stage <= 0:
+        raise MeasError(f"no stage supply power in {raw}")
+    return pout, late - early, 100 * 10 ** (pout / 10) * 1e-3 / p_stage
 
 
 def main() -> int:
     try:
         folder, vdd = blocks.corner("build/model/check")
         table = read_table(TABLE)
-        p, info = fit(folder, vdd, workers=3)
+        p, info = fit(folder, vdd, workers=3, detector=False)
         card = model_card(p, vdd)
         codes, curve = level_codes(p, table)
         params = {f"code{i}": c for i, c in enumerate(codes)}
@@ -47,7 +54,7 @@ def main() -> int:
         # The fit's runs and these three go side by side, because a planted fault reruns this
         # bench at every corner after the rest of sign-off.
         blocks.run_all(jobs, folder, len(jobs))
-        p_xtor, drift = zip(*(transistor_pout(folder / name / "model_check.raw") for name in jobs))
+        p_xtor, drift, eff = zip(*(transistor_pout(folder / name / "model_check.raw", vdd) for name in jobs))
     except (blocks.BlockError, MeasError, OSError, ValueError) as e:
         print(f"model_check: {e}", file=sys.stderr)
         return 1
@@ -62,6 +69,7 @@ def main() -> int:
         print(f"model_pout_{tag} = {p_model[i]:.4f}")
         print(f"xtor_pout_{tag} = {p_xtor[i]:.4f}")
         print(f"xtor_drift_{tag} = {drift[i]:.4f}")
+        print(f"eff_{tag}_pct = {eff[i]:.4f}")
     for k, v in info.items():
         if not isinstance(v, list):
             print(f"fit_{k} = {v:.6g}")
