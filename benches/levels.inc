@@ -4,4 +4,4 @@
 * bench's vref_m*_mv) and used unchanged at every corner and sample, so that the detector's
 * drift shows in the calibrated level.
 .param vcm=1.6
-.param vref_m4=0.090636 vref_m6=0.067764 vref_m8=0.051303
+.param vref_m4=0.102374 vref_m6=0.076527 vref_m8=0.057713

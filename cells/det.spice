@@ -1,12 +1,13 @@
 .subckt det VDD VSS IN VCM VREF EN RST DETP DETN
-* follower pair W*L = 64 um^2 (pair sigma about 0.6 mV), weak inversion at 5 uA
-.param wf=128 lf=0.5
+* follower pair W*L = 32 um^2 (pair sigma about 0.85 mV), weak inversion at 5 uA
+* The follower's gate sets the detector's load at OUT, which counts in C2's minimum. At 64 um^2
+* it was 248 fF, and R' at the full-power code rose from about 600 to 735 ohm.
+.param wf=64 lf=0.5
 * sink units W*L = 48 um^2, 2.5 uA each
 .param wu=3 ls=16
-* Coupling MIM 1.8 pF (coupling 0.89), gate bias resistor about 4 kOhm (RC about 8 ns). The
-* coupling follows the MIM corner by (1 - coupling) times its change. With 1.36 pF (coupling 0.86)
-* the -8 dBm flip point moved +0.17 dB at ff_cold, and with 1.8 pF it moves +0.13 dB.
-.param cc=30 rg=3
+* Coupling MIM 0.97 pF (coupling 0.88), gate bias resistor about 4 kOhm (RC about 4 ns). The
+* coupling follows the MIM corner by (1 - coupling) times its change.
+.param cc=22 rg=3
 * hold caps 0.55 pF, output filter about 3.5 kOhm into 0.13 pF plus the comparator's pair
 .param wh=64 rf=3 cf=8
 * bias, a 4:1 weak-inversion pair over about 19 kOhm at about 2.5 uA a branch
@@ -91,8 +92,8 @@ XRfn HN DETN VSS sky130_fd_pr__res_high_po_0p35 l={rf}
 XCfn DETN VSS sky130_fd_pr__cap_mim_m3_1 w={cf} l={cf}
 
 * WIRE LOADS (ESTIMATED)
-* Cc's bottom plate on IN, 2% of 1.8 pF
-CwIN IN VSS 36f
+* Cc's bottom plate on IN, 2% of 0.97 pF
+CwIN IN VSS 19f
 CwG G VSS 3f
 CwGR GR VSS 3f
 * hold nodes, with the isolated p-well's junction to deep n-well
