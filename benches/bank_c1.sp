@@ -13,7 +13,7 @@ RLOAD out 0 50
 VOH out 0 dc 0 ac 0
 
 * detector load at OUT (coupling cap in series with the follower gate, with its bottom plate)
-XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 XC2 vdd 0 out b24 b23 b22 b21 b20 bank_c2
 VB24 b24 0 dc 0

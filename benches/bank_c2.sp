@@ -14,7 +14,7 @@ VB10 b10 0 {vdd*bit(c1_full,0)}
 RLOAD out 0 50
 
 * detector load at OUT (coupling cap in series with the follower gate, with its bottom plate)
-XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * bank under test, its current read by V2O
 V2O out o2 0

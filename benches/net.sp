@@ -9,9 +9,9 @@ LCOIL dl dr 6.4n
 RCOIL dr vm 8.2
 XCBP vm 0 sky130_fd_pr__cap_mim_m3_1 w=123 l=123
 * stand-ins for the push-pull stage and its wiring at D (130 fF) and the detector's load at OUT
-* (230 fF), and the instrument's ideal 50 ohm load
+* (140 fF), and the instrument's ideal 50 ohm load
 XCPAR d 0 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
-XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XCDET out 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 RLOAD out 0 50
 * banks, with 0 V sources at their pins to read the power that each one takes
 V1D d d1 0

@@ -6,7 +6,7 @@ snap internal
 
 # sizes as in cells/bank_c2.spice
 set unit 8.1
-set finger 6.0
+set finger 4.0
 
 # UNIT ARRAY
 # Bit 4 on the checkerboard, the other bits point-symmetric about the centre, dummies around

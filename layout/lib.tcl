@@ -467,8 +467,9 @@ proc switched_array {prefix w finger x0 y0 layout above} {
             via12 $xdr $yb
             via12 $xo $yb
 
-            # sources strapped on metal2 to the VSS line, with a substrate tap under the line
-            set ys [expr {$uy - 2.0}]
+            # sources strapped on metal2 to the VSS line, with a substrate tap under the line. The strap
+            # stays a third of the finger below the centre, clear of the lower gate contact.
+            set ys [expr {$uy - $finger / 3.0}]
             via12 $xs1 $ys
             via12 $xs2 $ys
             p m2 [expr {$xs1 - 0.13}] [expr {$ys - 0.2}] [expr {$xe + $vx1 + 0.1}] [expr {$ys + 0.2}]
