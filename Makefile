@@ -119,7 +119,7 @@ table: deps layout
 	signoff sim signoff/pa_stage.toml pa_stage_cd --corner tt
 	$(PYTHON) scripts/c1_table.py build/signoff/dahpa.sim.banks/spec/banks/tt/run.log \
 	  --cpar-log build/signoff/pa_stage.sim.pa_stage_cd/spec/pa_stage_cd/tt/run.log \
-	  --cdet 248 --cbp 30.6 --extracted
+	  --cdet 139 --cbp 30.6 --extracted
 
 # outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
 CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full
