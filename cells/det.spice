@@ -1,12 +1,13 @@
 .subckt det VDD VSS IN VCM VREF EN RST DETP DETN
 * follower pair W*L = 32 um^2 (pair sigma about 0.85 mV), weak inversion at 5 uA
-* The follower's gate sets the detector's load at OUT, which counts in C2's minimum. At 64 um^2
-* it was 248 fF, and R' at the full-power code rose from about 600 to 735 ohm.
+* The follower's gate sets most of the load at OUT (139 fF at tt), which counts in C2's minimum and
+* so raises R' at the full-power code. With a 64 um^2 pair and 1.8 pF it was 248 fF.
 .param wf=64 lf=0.5
 * sink units W*L = 48 um^2, 2.5 uA each
 .param wu=3 ls=16
 * Coupling MIM 0.97 pF (coupling 0.88), gate bias resistor about 4 kOhm (RC about 4 ns). The
-* coupling follows the MIM corner by (1 - coupling) times its change.
+* coupling follows the MIM corner by (1 - coupling) times its change. The -8 dBm flip point moves
+* +0.10 dB at ff_cold and -0.23 dB at ss_cold.
 .param cc=22 rg=3
 * hold caps 0.55 pF, output filter about 3.5 kOhm into 0.13 pF plus the comparator's pair
 .param wh=64 rf=3 cf=8
