@@ -118,11 +118,18 @@ foreach k {4 3 2 1 0} {
 }
 tap p $x $rowb VSS c1
 set x [expr {$x + 7.0}]
-# hold capacitors of VG and VH
-mos mcg sky130_fd_pr__nfet_01v8 $x $rowb 10 10 VSS VG VSS c1 c2
-set x [expr {$x + 12.0}]
-mos mch sky130_fd_pr__nfet_01v8 $x $rowb 10 10 VSS VH VSS c1 c2
-set x [expr {$x + 8.0}]
+# hold capacitors of VG and VH, two tall fingers each, with a substrate tap between the pairs for the
+# latch-up distance
+foreach net {VG VH} {
+    if {$net eq "VH"} {
+        tap p $x $rowb VSS c1
+        set x [expr {$x + 7.0}]
+    }
+    mos mc[string tolower $net]_0 sky130_fd_pr__nfet_01v8 $x $rowb 24 10 VSS $net VSS c1 c2
+    set x [expr {$x + 12.0}]
+    mos mc[string tolower $net]_1 sky130_fd_pr__nfet_01v8 $x $rowb 24 10 VSS $net VSS c1 c2
+    set x [expr {$x + 8.0}]
+}
 tap p $x $rowb VSS c1
 set x [expr {$x + 2.5}]
 
