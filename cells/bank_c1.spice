@@ -9,13 +9,14 @@
 XRA VDD VG VSS sky130_fd_pr__res_high_po_0p35 l=131   $ 3 uA string, VG = 0.78 VDD
 XRB VG VH VSS sky130_fd_pr__res_high_po_0p35 l=215
 XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=251   $ VH = 0.42 VDD
-* VG and VH each hold about 4.3 pF, since the string takes about 200 ns to restore them. With 0.9 pF the
-* step from C1 = 5 to 27 (three bits on, one off) dipped VG by about 0.2 V at ss_hot, and the envelope
-* at full power was still 1.4 dB low 50 ns after the step.
+* VG and VH each hold about 4.3 pF, because the string restores them only slowly and they must take a
+* code step's gate and plate charge themselves. With 0.9 pF each, the step from C1 = 5 to 27 (three bits
+* on, one off) left the on gates about 0.2 V low at ss_hot, and the envelope at full power was still
+* 1.4 dB low 50 ns after the step.
 XMCG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 XMCH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 * FIXED PART
-XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7   $ set on the extracted banks and stage (155 fF at D), leaving the C1 table 11 codes free above and 5 below
+XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7   $ set on the extracted banks and stage (155 fF at D), leaving the C1 table 4 codes free above and 5 below
 * BIT 4
 XC4_0 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 2.1 um, because the drawn bottom-plate nets couple a few fF a bit and the MSB step needs this LSB to stay above 0.5 LSB
 XC4_1 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1

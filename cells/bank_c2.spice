@@ -32,7 +32,7 @@ XMN1_4 NB4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMP1_4 NB4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2_4 GD4 NB4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gate driver
 XMP2_4 GD4 NB4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRG4 GD4 G4 VSS sky130_fd_pr__res_high_po_0p35 l=20   $ 20 kohm gate feed, far above the gate's 0.23 kohm at 2.44 GHz, so the gate rides on its own caps and the driver takes no RF current (switches in 4 ns)
+XRG4 GD4 G4 VSS sky130_fd_pr__res_high_po_0p35 l=20   $ 20 kohm gate feed, far above the gate's 0.34 kohm at 2.44 GHz, so the gate rides on its own caps and the driver takes no RF current (switches in 4 ns)
 XMU4 VH NB4 X4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ X to VH while the bit is off
 XMD4 X4 GD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ X to VSS while it is on, no current in RB
 XRB4 X4 BP4 VSS sky130_fd_pr__res_high_po_0p35 l=80   $ 80 kohm for a loss V^2/2R under 1 uW, bottom plate settles in 193 ns
