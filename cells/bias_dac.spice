@@ -1,27 +1,53 @@
 .subckt bias_dac VDD VSS HI LO B3 B2 B1 B0 OUT
 
-* feed, 54.7 kOhm (17 uA at 1.8 V into the replica)
-xrf HI x VSS sky130_fd_pr__res_high_po_0p35 l=54
+* FEED CURRENT
+* A beta multiplier, a 4:1 weak-inversion pair over about 9.5 kOhm, sets about 5 uA a branch
+* as n*UT*ln(4)/R, so the feed does not follow VDD. It runs whenever VDD is up, with no enable,
+* because the stage holds VBN and VBP on its decaps through EN edges and needs them there.
+xmb1 a a VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb2a c a rs VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb2b c a rs VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb2c c a rs VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb2d c a rs VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs rs VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.6
+xmp1 c c VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 a c VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 nb c VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* START-UP
+* su stays high until nb rises, and kicks the loop out of its zero-current state.
+xmsu1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsu2 su nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmst c su VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FEED TO THE STRING
+* Both have their sources on HI, so only one conducts: the pfet sources 5 uA into the string
+* when HI is VDD (N DAC), and the nfet sinks it when HI is VSS (P DAC).
+xmfp tp c HI VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfn tp nb HI VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REPLICAS
-* They have the stage devices' L, and about 35 uA/um puts them near VT + 0.15 V. Only one
-* conducts, the nfet when LO is VSS and the pfet when LO is VDD.
-xmrn x x LO VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrp x x LO VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* They have the stage devices' L, and run in weak inversion, about 0.16 V (N) and 0.1 V (P)
+* below VT at tt. Their area holds the VT mismatch near 3 mV. Only one conducts, the nfet when
+* LO is VSS and the pfet when LO is VDD.
+xmrn x x LO VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmrp x x LO VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * STRING
-* OUT is LO plus (Rb0 + code r) / (Rb0 + 15 r) of the replica's gate voltage, with
-* r = 5.33 kOhm and Rb0 = 120 kOhm. Bit k high shorts the segment 2^k r above OUT, and bit k
-* low the matching segment below OUT, so the string's total and its current stay fixed.
-xrt3 x t3 VSS sky130_fd_pr__res_high_po_0p35 l=41.9
-xrt2 t3 t2 VSS sky130_fd_pr__res_high_po_0p35 l=20.46
-xrt1 t2 t1 VSS sky130_fd_pr__res_high_po_0p35 l=9.76
-xrt0 t1 OUT VSS sky130_fd_pr__res_high_po_0p35 l=4.39
-xrb0 OUT m1 VSS sky130_fd_pr__res_high_po_0p35 l=4.39
-xrb1 m1 m2 VSS sky130_fd_pr__res_high_po_0p35 l=9.76
-xrb2 m2 m3 VSS sky130_fd_pr__res_high_po_0p35 l=20.46
-xrb3 m3 m4 VSS sky130_fd_pr__res_high_po_0p35 l=41.9
-xrbf m4 LO VSS sky130_fd_pr__res_high_po_0p35 l=119.6
+* The whole feed runs through the string into the replica, so OUT is the replica's gate
+* voltage plus code x 5 uA x r (r = 4 kOhm, 20 mV a code). The step is n*UT*ln(4) times a
+* resistor ratio and rises with temperature, as the replica's distance below VT does.
+* Bit k high shorts the segment 2^k r above OUT, and bit k low the matching segment below
+* OUT, so the string's total stays fixed.
+xrt3 tp t3 VSS sky130_fd_pr__res_high_po_0p35 l=31.2
+xrt2 t3 t2 VSS sky130_fd_pr__res_high_po_0p35 l=15.12
+xrt1 t2 t1 VSS sky130_fd_pr__res_high_po_0p35 l=7.08
+xrt0 t1 OUT VSS sky130_fd_pr__res_high_po_0p35 l=3.06
+xrb0 OUT m1 VSS sky130_fd_pr__res_high_po_0p35 l=3.06
+xrb1 m1 m2 VSS sky130_fd_pr__res_high_po_0p35 l=7.08
+xrb2 m2 m3 VSS sky130_fd_pr__res_high_po_0p35 l=15.12
+xrb3 m3 x VSS sky130_fd_pr__res_high_po_0p35 l=31.2
 
 * BIT INVERTERS
 xmi0p B0b B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -42,16 +68,20 @@ xmt1n t2 B1 t1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmt1p t2 B1b t1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt2n t3 B2 t2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt2p t3 B2b t2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt3n x B3 t3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt3p x B3b t3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3n tp B3 t3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3p tp B3b t3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb0n OUT B0b m1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb0p OUT B0 m1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb1n m1 B1b m2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb1p m1 B1 m2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb2n m2 B2b m3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2p m2 B2 m3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb3n m3 B3b m4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3p m3 B3 m4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb3n m3 B3b x VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3p m3 B3 x VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-CwOUT OUT VSS 5f  $ estimated wire load
+* WIRE LOADS (ESTIMATED)
+CwOUT OUT VSS 5f
+Cwc c VSS 3f
+Cwa a VSS 3f
+Cwnb nb VSS 3f
 .ends bias_dac
