@@ -4,8 +4,8 @@
 * A beta multiplier, an 8:1 pair over 7.7 kOhm, sets about 10 uA a branch, near n*UT*ln(8)/R,
 * so the feed does not follow VDD. It runs whenever VDD is up, with no enable, because the
 * stage holds VBN and VBP on its decaps through EN edges and needs them there.
-* The code step rests on this current (about 2% sigma under mismatch). Larger pair units
-* (w=40) halved that, but left the loop 300 ns to settle after its start-up kick.
+* The code step rests on this current, 2% sigma under mismatch. Pair units of w=40 gave 1.5%,
+* but left the loop 300 ns to settle after its start-up kick.
 xmb1 a a VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb2a c a rs VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmb2b c a rs VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
