@@ -1,5 +1,5 @@
 * Bias DAC default codes, one per DAC for every corner
-.param nb_default=8 pb_default=4
+.param nb_default=7 pb_default=4
 * Detector references. VREF - VCM per level is derived once at tt without mismatch (the det
 * bench's vref_m*_mv) and used unchanged at every corner and sample, so that the detector's
 * drift shows in the calibrated level.

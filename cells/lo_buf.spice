@@ -19,8 +19,8 @@ xm2n a n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 ad=1.16 as=1.16 pd=8.58
 * tracks over the corners. With EN low the N predriver is held high and the P one low.
 xm3pe u3 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3p pn a u3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3n pn a v3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3ne v3 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3n pn a v3 VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ sets the NMOS turn-on, 1 ps a 0.1 um
+xm3ne v3 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xm3c pn EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ idle within 0.2 ns
 
 xm4pe u4 enb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,10 +30,11 @@ xm4ne v4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.
 xm4c pp enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ idle within 0.2 ns
 
 * N DRIVE
-* It drives the 0.1 pF coupling cap in series with the NMOS gate. The pull-up has 2.5 um
-* fingers, not 3, to end the NMOS on-window a little early and leave dead time at both edges.
-xm5p OUTN pn VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 m=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm5n OUTN pn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* It drives the 0.1 pF coupling cap in series with the NMOS gate. The 6 um pull-down ends the
+* NMOS on-window inside the PMOS off-window, which is about 17 ps shorter at ff_cold than at
+* ss_cold. The pull-up keeps OUTN's duty at mid-rail above 45% at ss_hot.
+xm5p OUTN pn VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=3 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xm5n OUTN pn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * P DRIVE
 * 0.35 pF in series with the PMOS gate, edges as fast as the N drive's at ss_cold
