@@ -1,6 +1,5 @@
-pa_stage alone into the full-power network, LO drives through their source impedances, biased by both DACs
-.include benches/levels.inc
-.param flo=2.44e9 tlo={1/flo} ncode={nb_default} pcode={pb_default}
+pa_stage alone into the full-power network, LO drives and DAC biases through their source impedances
+.param flo=2.44e9 tlo={1/flo}
 
 vpa vdda 0 {vdd}
 
@@ -12,20 +11,12 @@ rdp dp inp 60
 ven ens 0 PWL(0 0 2n 0 2.05n {vdd})
 ren ens en 50
 
-* DAC codes
-vnb3 nb3 0 {vdd*floor(ncode/8)}
-vnb2 nb2 0 {vdd*(floor(ncode/4)-2*floor(ncode/8))}
-vnb1 nb1 0 {vdd*(floor(ncode/2)-2*floor(ncode/4))}
-vnb0 nb0 0 {vdd*(ncode-2*floor(ncode/2))}
-vpb3 pb3 0 {vdd*floor(pcode/8)}
-vpb2 pb2 0 {vdd*(floor(pcode/4)-2*floor(pcode/8))}
-vpb1 pb1 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
-vpb0 pb0 0 {vdd*(pcode-2*floor(pcode/2))}
-
-* both bias DACs at their default codes, on their own supply
-vdac vddd 0 {vdd}
-xdn vddd 0 vddd 0 nb3 nb2 nb1 nb0 vbn bias_dac
-xdp vddd 0 0 vddd pb3 pb2 pb1 pb0 vbp bias_dac
+* biases at the DACs' default-code outputs for this corner (corner parameters vbn and vbp),
+* through the string's output resistance
+vbn bns 0 {vbn}
+rbn bns vbn 10k
+vbp bps 0 {vbp}
+rbp bps vbp 10k
 
 xs vdda 0 inn inp en vbn vbp d pa_stage
 
