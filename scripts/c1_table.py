@@ -13,6 +13,7 @@ R_LOAD = 50.0
 V_D = 0.8             # amplitude at D for the printed P_OUT
 NCODE = 32
 HEADROOM = 2          # codes kept free at each end of the C1 bank for extraction and corners
+M8_CODE = 8           # the C2 code near -8 dBm that the power-budget bench drives
 
 LINE = re.compile(r"^\s*(c[12]_code(\d\d)_[a-z_]+|vdd_v)\s*=\s*(\S*)\s*$")
 FIELDS = {"c2": ("ff", "esr_ohm"), "c1": ("ff", "esr_ohm", "dsh_ff", "osh_ff", "dsh_us", "osh_us")}
@@ -140,13 +141,13 @@ def write_svh(path, rows, data, cpar_ff, cdet_ff, cbp_pf, views, cpar_from=""):
 
 
 def write_codes(path, rows, cpar_ff, cdet_ff, cbp_pf):
-    """The C1 codes that the plain benches drive at the full-power and least-power codes."""
+    """The C1 codes that the plain benches drive at the full-power, -8 dBm and least-power codes."""
     k1 = {k2: c1 for k2, c1, *_ in rows}
     lines = [
         "* codes.inc: C1 = table(C2) at the codes that the plain benches drive.",
         "* GENERATED FILE, do not edit: written by scripts/c1_table.py with rtl/c1_table.svh",
         f"* (C_par {cpar_ff:g} fF, detector {cdet_ff:g} fF, C_bp {cbp_pf:g} pF).",
-        f".param c1_full={k1[0]} c1_least={k1[NCODE - 1]}",
+        f".param c1_full={k1[0]} c1_m8={k1[M8_CODE]} c1_least={k1[NCODE - 1]}",
         "",
     ]
     with open(path, "w") as f:
