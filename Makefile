@@ -56,7 +56,7 @@ layout: $(LAYOUTS)
 build/netlist/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml scripts/parallel.py
 	@mkdir -p build/netlist
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/parallel.py build/extracted/$*.spice -o $@
+	$(PYTHON) scripts/parallel.py build/extracted/$*.spice --schematic cells/$*.spice -o $@
 
 extract: $(NETLISTS)
 

@@ -1,20 +1,28 @@
+* CASCODE STACKS
+* A 4 um finger of an output device and its cascode in series on one diffusion. The inner node i
+* is 0.23 um of uncontacted diffusion, and neighbouring stacks share their contacted strips.
+.subckt pa_stage_nstack D CG G S
+xm i G S S sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.46 as=0.58 pd=4.23 ps=4.29
+xk D CG i S sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.46 pd=4.29 ps=4.23
+.ends pa_stage_nstack
+
+.subckt pa_stage_pstack D CG G S
+xm i G S S sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.46 as=0.58 pd=4.23 ps=4.29
+xk D CG i S sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.46 pd=4.29 ps=4.23
+.ends pa_stage_pstack
+
 .subckt pa_stage VDDPA VSS INN INP EN VBN VBP D
-.param wn=4 mn=8 wp=4 mp=40 mkn=8 mkp=40
 
-* OUTPUT DEVICES
-* The PMOS is five times the NMOS (160 um against 32 um, in 4 um fingers), so that the
-* average currents balance with VM near VDD/2 at codes near VT.
-xmn sn gn VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={mn} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp sp gp VDDPA VDDPA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={mp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* OUTPUT STACKS
+* The PMOS is five times the NMOS (160 um against 32 um), so that the average currents balance
+* with VM near VDD/2 at codes near VT. Each stack is drawn apart, with its own inner node.
+xsn D cgn gn VSS pa_stage_nstack m=8
+xsp D cgp gp VDDPA pa_stage_pstack m=40
 
-* CASCODES
+* CASCODE GATES
 * The cascode gates sit 0.15 V inside the rails. D passes a rail by up to 0.1 V when it
 * clips, and the excess then lands on the cascode's own Vgd and not across a device.
-* Each cascode pair shares its drain strip, so D carries half a strip a finger.
-xmkn D cgn sn VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={mkn} ad={0.145*wn} as={0.29*wn} pd={wn+0.29} ps={2*(wn+0.29)}
-xmkp D cgp sp VDDPA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m={mkp} ad={0.145*wp} as={0.29*wp} pd={wp+0.29} ps={2*(wp+0.29)}
-
-* cascode gate divider (0.083 and 0.917 of VDDPA, 8 uA)
+* divider (0.083 and 0.917 of VDDPA, 8 uA)
 xrcn VDDPA cgn VSS sky130_fd_pr__res_high_po_0p35 l=16
 xrcm cgn cgp VSS sky130_fd_pr__res_high_po_0p35 l=184
 xrcp cgp VSS VSS sky130_fd_pr__res_high_po_0p35 l=16

@@ -6,16 +6,13 @@ cellname rename (UNNAMED) pa_stage
 snap internal
 
 # sizes as in cells/pa_stage.spice
-set wo 4.0
-set legs_n 16
-set legs_p 80
+set units_n 4                   ;# pairs of 4 um stacks
+set units_p 20
 
 # CHANNELS
 dict set width VSS 2.0
 dict set width VDDPA 2.0
 dict set width D 2.0
-dict set width sn 1.0
-dict set width sp 1.0
 set yn 0.0                      ;# NMOS output row
 set yp [expr {$yn + 17.0}]      ;# PMOS output row
 channel gate_n [expr {$yn - 3.0}] -1 10
@@ -24,7 +21,7 @@ channel gate_p [expr {$yp + 3.4}] 1 17
 set ys [expr {$yp + 3.4 + 17 + 4.0}]
 channel small [expr {$ys + 24.0}] 1 13
 foreach net {cgn gn INN VSS VBN enb VDDPA} { dict lappend tracks gate_n $net }
-foreach net {sn VSS D VDDPA sp} { dict lappend tracks mid $net }
+foreach net {cgn VSS D VDDPA cgp} { dict lappend tracks mid $net }
 foreach net {gp cgp VDDPA VSS INP bn VBN bp VBP enb enbb ens cgn} { dict lappend tracks gate_p $net }
 
 # the next x at or after x where a drop at offset from it lands on phase, modulo step
@@ -33,45 +30,89 @@ proc align {x offset phase step} {
 }
 
 # OUTPUT ROWS
-# Each device alternates with its cascode in mirrored pairs, so neighbouring strips share a net and
-# the source, inner node and drain strips run VSS sn D sn VSS across the NMOS (alike for the PMOS).
-# The two cascodes of a group share one drain strip, which halves the drain junction at D. They
-# sit one contact pitch apart and their gate contacts are joined in poly and local interconnect.
-proc output_row {prefix gen x0 y n rail inner g cg side} {
-    for {set k 0} {$k < $n} {incr k} {
-        set b [expr {$x0 + 4 * ($k / 4)}]
-        switch [expr {$k % 4}] {
-            0 { leg ${prefix}_$k $gen $b $y $::wo 0.15 $rail $g $inner mid gate_$side $::dir }
-            1 { leg ${prefix}k_$k $gen [expr {$b + 1.28}] $y $::wo 0.15 $inner $cg D mid gate_$side $::dir }
-            2 {
-                set r [leg ${prefix}k_$k $gen [expr {$b + 1.72}] $y $::wo 0.15 D $cg $inner mid gate_$side $::dir]
-                set pad [lindex [dict get $r polycont] 0]
-                p poly [expr {$b + 1.28}] [expr {[lindex $pad 1] - 0.08}] [expr {$b + 1.72}] [expr {[lindex $pad 3] + 0.08}]
-                p li [expr {$b + 1.28}] [lindex $pad 1] [expr {$b + 1.72}] [lindex $pad 3]
-            }
-            3 { leg ${prefix}_$k $gen [expr {$b + 3}] $y $::wo 0.15 $inner $g $rail mid gate_$side $::dir }
+# Each 4 um finger is a stack of the device and its cascode on one diffusion. The inner node between
+# the two gates is left uncontacted, so it carries 0.23 um of junction and no metal. Strips run
+# rail, G, inner, K, D, K, inner, G, rail across a unit of two stacks, and neighbouring stacks share
+# their contacted strips. The device gates join on a poly comb on the far side of the row and the
+# cascode gates on one on the near side, where the drops of the rail and D strips cross it on metal1.
+# A unit is 1.64 um wide, so the drops of rail, cascode gate and D sit 0.41 um apart.
+set unit 1.64
+proc strip {kind x y1 y2} {
+    p ${kind}diffc [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    p li [expr {$x - 0.085}] [expr {$y1 - 0.02}] [expr {$x + 0.085}] [expr {$y2 + 0.02}]
+    p mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    p m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+# a poly comb from xa to xb, 0.33 um wide from y0 away from the row (dir), strapped on local interconnect
+proc comb {xa xb y0 dir} {
+    set yc [expr {$y0 + $dir * 0.165}]
+    p poly $xa [expr {$yc - 0.165}] $xb [expr {$yc + 0.165}]
+    p polycont [expr {$xa + 0.08}] [expr {$yc - 0.085}] [expr {$xb - 0.08}] [expr {$yc + 0.085}]
+    p li $xa [expr {$yc - 0.085}] $xb [expr {$yc + 0.085}]
+    return $yc
+}
+
+# a drop from a comb at yc, leaving it in direction dir
+proc comb_drop {x yc dir net ch} {
+    p mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+    pin $x [expr {$yc - $dir * 0.145}] $net $ch
+}
+
+proc stack_row {kind x0 y units rail g cg near far ring_y} {
+    set w 2.0                                           ;# half the finger width
+    set s [expr {$kind eq "n" ? 1 : -1}]          ;# towards the near side
+    set mos [expr {$kind eq "n" ? "nmos" : "pmos"}]
+    set x1 [expr {$x0 + $units * $::unit}]
+    p ${kind}diff [expr {$x0 - 0.145}] [expr {$y - $w}] [expr {$x1 + 0.145}] [expr {$y + $w}]
+    set yn [expr {$y + $s * $w}]
+    set yf [expr {$y - $s * $w}]
+    for {set u 0} {$u < $units} {incr u} {
+        set b [expr {$x0 + $u * $::unit}]
+        foreach dx {0.22 1.42} {
+            set gx [expr {$b + $dx}]
+            p $mos [expr {$gx - 0.075}] [expr {$y - $w}] [expr {$gx + 0.075}] [expr {$y + $w}]
+            p poly [expr {$gx - 0.075}] $yn [expr {$gx + 0.075}] [expr {$yn + $s * 0.13}]
+            p poly [expr {$gx - 0.075}] $yf [expr {$gx + 0.075}] [expr {$yf - $s * 0.34}]
+        }
+        foreach dx {0.60 1.04} {
+            set gx [expr {$b + $dx}]
+            p $mos [expr {$gx - 0.075}] [expr {$y - $w}] [expr {$gx + 0.075}] [expr {$y + $w}]
+            p poly [expr {$gx - 0.075}] $yf [expr {$gx + 0.075}] [expr {$yf - $s * 0.13}]
+            p poly [expr {$gx - 0.075}] $yn [expr {$gx + 0.075}] [expr {$yn + $s * 0.34}]
+        }
+    }
+    set ycn [comb [expr {$x0 + 0.2}] [expr {$x1 - 0.2}] [expr {$yn + $s * 0.34}] $s]
+    set ycf [comb [expr {$x0 + 0.145}] [expr {$x1 - 0.145}] [expr {$yf - $s * 0.34}] [expr {-$s}]]
+    for {set u 0} {$u <= $units} {incr u} {
+        set b [expr {$x0 + $u * $::unit}]
+        foreach {dx net} [list 0 $rail 0.82 D] {
+            set x [expr {$b + $dx}]
+            if {$x > $x1} break
+            strip $kind $x [expr {$y - $w}] [expr {$y + $w}]
+            pin $x [expr {$yn - $s * 0.1}] $net $near
+            if {$x > $x0 && $x < $x1} { comb_drop $x $ycf [expr {-$s}] $g $far }
+        }
+        # the rail drop picks up the guard ring where it crosses it
+        p mcon [expr {$b - 0.085}] [expr {$ring_y - 0.085}] [expr {$b + 0.085}] [expr {$ring_y + 0.085}]
+        if {$u < $units} {
+            foreach dx {0.41 1.23} { comb_drop [expr {$b + $dx}] $ycn $s $cg $near }
         }
     }
 }
-set xp 2.0
-set xn [expr {$xp + ($legs_p - $legs_n) / 2}]
-set dir up
-output_row mn sky130_fd_pr__nfet_01v8 $xn $yn $legs_n VSS sn gn cgn n
-set dir down
-output_row mp sky130_fd_pr__pfet_01v8 $xp $yp $legs_p VDDPA sp gp cgp p
-p nwell [expr {$xp - 0.6}] [expr {$yp - 2.5}] [expr {$xp + $legs_p - 0.4}] [expr {$yp + 2.5}]
 
-# guard rings, joined to their rails between the mirrored pairs
-set xn2 [expr {$xn + $legs_n - 1}]
-set xp2 [expr {$xp + $legs_p - 1}]
-set bars [list]
-for {set k 4} {$k < $legs_n} {incr k 4} { lappend bars [expr {$xn + $k - 0.5}] }
-ring p [expr {$xn - 1.0}] [expr {$yn - 3.0}] [expr {$xn2 + 1.0}] [expr {$yn + 2.9}] VSS mid \
-    [list [expr {$xn - 1.0}] [expr {$xn2 + 1.0}]] top $bars
-set bars [list]
-for {set k 4} {$k < $legs_p} {incr k 4} { lappend bars [expr {$xp + $k - 0.5}] }
-ring n [expr {$xp - 1.0}] [expr {$yp - 2.9}] [expr {$xp2 + 1.0}] [expr {$yp + 2.85}] VDDPA mid \
-    [list [expr {$xp - 1.0}] [expr {$xp2 + 1.0}]] bottom $bars
+set xn 34.0
+set xp [expr {$xn + ($units_n - $units_p) * $unit / 2}]
+set xn2 [expr {$xn + $units_n * $unit}]
+set xp2 [expr {$xp + $units_p * $unit}]
+stack_row n $xn $yn $units_n VSS gn cgn mid gate_n [expr {$yn + 3.2}]
+stack_row p $xp $yp $units_p VDDPA gp cgp mid gate_p [expr {$yp - 3.2}]
+
+# guard rings, joined to their rails by the rail drops
+ring p [expr {$xn - 1.0}] [expr {$yn - 3.2}] [expr {$xn2 + 1.0}] [expr {$yn + 3.2}] VSS mid \
+    [list [expr {$xn - 1.0}] [expr {$xn2 + 1.0}]] top
+ring n [expr {$xp - 1.0}] [expr {$yp - 3.2}] [expr {$xp2 + 1.0}] [expr {$yp + 3.2}] VDDPA mid \
+    [list [expr {$xp - 1.0}] [expr {$xp2 + 1.0}]] bottom
 
 # COUPLING AND DECOUPLING, UNDER THE NMOS
 set yc [expr {$yn - 3.0 - 10 - 14.0}]
@@ -90,8 +131,8 @@ set x [align [expr {$x + 2.0}] 0 0.5 1.0]
 res xrbn $x [expr {$yn - 3.0 - 10 - 1.5 - 10.2}] 16 bn gn bot gate_n
 
 # SWITCHES, CLAMPS AND THEIR CONTROL
-# Drops to gp and cgp pass between the PMOS gate drops at half-micron offsets, and those to gp only
-# between two gp legs.
+# The PMOS gate drops reach only the gp track, the first of gate_p. Drops from above to gp land on
+# the same 0.82 um grid, so that the two never pass closer than the metal1 spacing.
 set x 2.0
 tap p $x $ys VSS gate_p
 set x [expr {$x + 1.4}]
@@ -103,7 +144,6 @@ foreach {name gen w l s g d} {
     xmin sky130_fd_pr__nfet_01v8 2 0.15 cgp EN enb
     xmjn sky130_fd_pr__nfet_01v8 1 0.15 cgp enb enbb
     xmfn sky130_fd_pr__nfet_01v8 1 0.15 cgp EN ens} {
-    if {$s eq "cgp"} { set x [align $x -0.22 0.5 1.0] }
     mos $name $gen $x $ys $w $l $s $g $d gate_p small
     set x [expr {$x + 1.2}]
 }
@@ -120,7 +160,7 @@ foreach {name gen w l s g d} {
     xmip sky130_fd_pr__pfet_01v8 0.42 0.5 cgn EN enb
     xmjp sky130_fd_pr__pfet_01v8 2 0.15 cgn enb enbb
     xmfp sky130_fd_pr__pfet_01v8 2 0.15 cgn EN ens} {
-    if {$d eq "gp"} { set x [align $x 0.22 [expr {$xp + 3.5}] 4.0] }
+    if {$d eq "gp"} { set x [align $x 0.22 $xp [expr {$unit / 2}]] }
     mos $name $gen $x $ys $w $l $s $g $d gate_p small
     set x [expr {$x + 1.4}]
 }
@@ -130,17 +170,15 @@ p nwell $wx1 [expr {$ys - 3.0}] [expr {$x - 0.5}] [expr {$ys + 3.0}]
 set yr [expr {$ys + 11.0}]
 set x [expr {$x + 2.0}]
 foreach {name l a b} {xrcn 16 cgn VDDPA xrcp 16 cgp VSS} {
-    if {$a eq "cgp"} { set x [align $x 0 0.5 1.0] }
     res $name $x $yr $l $a $b gate_p small
     set x [expr {$x + 2.0}]
 }
-set x [align $x 0 [expr {$xp + 3.5}] 4.0]
+set x [align $x 0 $xp [expr {$unit / 2}]]
 res xrbp $x $yr 20 gp bp gate_p small sky130_fd_pr__res_high_po_0p69
 set x [expr {$x + 2.5 + [res_width 184] / 2.0}]
 res xrcm $x $yr 184 cgn cgp gate_p small
-# top-plate drop between two gp legs
 set x [expr {$x + [res_width 184] / 2.0 + 2.0 + 8.93}]
-set x [align $x -8.93 [expr {$xp + 3.5}] 4.0]
+set x [align $x -8.93 $xp [expr {$unit / 2}]]
 mim xccp $x [expr {$ys + 6.0}] 13 gp INP gate_p
 
 # BIAS DECOUPLING, ABOVE
