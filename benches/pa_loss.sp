@@ -90,6 +90,10 @@ foreach code 0 8
   echo "p_out_mw_c$code = $&p_out"
   echo "p_fund_mw_c$code = $&p_fund"
   echo "p_coil_mw_c$code = $&p_coil"
+  let vm0 = v(x1.vm)[a]
+  let vm1 = v(x1.vm)[b]
+  echo "vm_start_v_c$code = $&vm0"
+  echo "vm_end_v_c$code = $&vm1"
   let d_min = vecmin(vd)
   let d_max = vecmax(vd)
   let gn_pp = vecmax(gn) - vecmin(gn)
@@ -122,6 +126,8 @@ foreach code 0 8
     echo "p_d_mw_c$code = $&p_d"
     echo "p_banks_mw_c$code = $&p_net"
     echo "p_sum_mw_c$code = $&p_sum"
+    let p_chan = mean(idp)*va*1e3
+    echo "p_chan_mw_c$code = $&p_chan"
 
 * Charge of the cascode nodes: the charge that the channels put on each node a cycle,
 * times its swing and f, which is C V^2 f without knowing C.
