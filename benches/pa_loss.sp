@@ -104,7 +104,8 @@ foreach code 0 8
   echo "gp_pp_v_c$code = $&gp_pp"
 
 * DEVICE TERMS
-* Channel currents, into the drain of the N devices and out of the drain of the P devices
+* Channel currents, signed from the rail side to D. ngspice gives each device's current in its
+* conducting direction, so the sign is taken from v_ds, which turns when D passes a rail.
   if length(v(x1.xpa.xsp.i)) > 1
     let idn = @m.x1.xpa.xsn.xm.msky130_fd_pr__nfet_01v8[id][a,b-1]
     let idkn = @m.x1.xpa.xsn.xk.msky130_fd_pr__nfet_01v8[id][a,b-1]
@@ -112,10 +113,14 @@ foreach code 0 8
     let idkp = @m.x1.xpa.xsp.xk.msky130_fd_pr__pfet_01v8[id][a,b-1]
     let sn = v(x1.xpa.xsn.i)[a,b-1]
     let sp = v(x1.xpa.xsp.i)[a,b-1]
-    let p_mn = mean(sn*idn)*1e3
-    let p_mkn = mean((vd - sn)*idkn)*1e3
-    let p_mp = mean((va - sp)*idp)*1e3
-    let p_mkp = mean((sp - vd)*idkp)*1e3
+    let idn = idn*sgn(sn)
+    let idkn = idkn*sgn(vd - sn)
+    let idp = idp*sgn(va - sp)
+    let idkp = idkp*sgn(sp - vd)
+    let p_mn = mean(abs(sn*idn))*1e3
+    let p_mkn = mean(abs((vd - sn)*idkn))*1e3
+    let p_mp = mean(abs((va - sp)*idp))*1e3
+    let p_mkp = mean(abs((sp - vd)*idkp))*1e3
     let p_d = mean(vd*(idkp - idkn))*1e3
     let p_net = p_d - p_coil - p_out
     let p_sum = p_mn + p_mkn + p_mp + p_mkp + p_d
