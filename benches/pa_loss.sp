@@ -144,8 +144,10 @@ foreach code 0 8
     let sn_pp = vecmax(sn) - vecmin(sn)
     let p_sp = qsp*sp_pp*2.44e9*1e3
     let p_sn = qsn*sn_pp*2.44e9*1e3
-    echo "q_sp_fc_c$code = $&qsp"
-    echo "q_sn_fc_c$code = $&qsn"
+    let qsp_fc = qsp*1e15
+    let qsn_fc = qsn*1e15
+    echo "q_sp_fc_c$code = $&qsp_fc"
+    echo "q_sn_fc_c$code = $&qsn_fc"
     echo "sp_pp_v_c$code = $&sp_pp"
     echo "sn_pp_v_c$code = $&sn_pp"
     echo "p_sp_mw_c$code = $&p_sp"
