@@ -113,10 +113,10 @@ foreach code 0 8
     let idkp = @m.x1.xpa.xsp.xk.msky130_fd_pr__pfet_01v8[id][a,b-1]
     let sn = v(x1.xpa.xsn.i)[a,b-1]
     let sp = v(x1.xpa.xsp.i)[a,b-1]
-    let idn = idn*sgn(sn)
-    let idkn = idkn*sgn(vd - sn)
-    let idp = idp*sgn(va - sp)
-    let idkp = idkp*sgn(sp - vd)
+    let idn = idn*sn/(abs(sn) + 1e-9)
+    let idkn = idkn*(vd - sn)/(abs(vd - sn) + 1e-9)
+    let idp = idp*(va - sp)/(abs(va - sp) + 1e-9)
+    let idkp = idkp*(sp - vd)/(abs(sp - vd) + 1e-9)
     let p_mn = mean(abs(sn*idn))*1e3
     let p_mkn = mean(abs((vd - sn)*idkn))*1e3
     let p_mp = mean(abs((va - sp)*idp))*1e3
