@@ -52,7 +52,8 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice
 layout: $(LAYOUTS)
 
 # What signoff/dahpa.toml simulates for a drawn block: Magic's extraction through the block's own
-# configuration (signoff extract), with its parallel fingers merged (scripts/parallel.py)
+# configuration (signoff extract), with its parallel fingers and identical stacks merged under the
+# schematic's instance names (scripts/parallel.py)
 build/netlist/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml scripts/parallel.py
 	@mkdir -p build/netlist
 	signoff extract signoff/$*.toml $*
