@@ -14,10 +14,12 @@ xk D CG i S sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.46 pd=4.29 ps=4.23
 .subckt pa_stage VDDPA VSS INN INP EN VBN VBP D
 
 * OUTPUT STACKS
-* The PMOS is five times the NMOS (160 um against 32 um), so that the average currents balance
-* with VM near VDD/2 at codes near VT. Each stack is drawn apart, with its own inner node.
+* The PMOS is 3.5 times the NMOS (112 um against 32 um), which puts VM at 0.50 to 0.52 VDD at the
+* bias DACs' default codes. At five times, VM sat at 0.53 to 0.56 VDD, and the PMOS inner node's
+* charge and the overlap of the two stacks cost 1.5 to 3.5 points of efficiency.
+* Each stack is drawn apart, with its own inner node.
 xsn D cgn gn VSS pa_stage_nstack m=8
-xsp D cgp gp VDDPA pa_stage_pstack m=40
+xsp D cgp gp VDDPA pa_stage_pstack m=28
 
 * CASCODE GATES
 * The cascode gates sit 0.15 V inside the rails. D passes a rail by up to 0.1 V when it
@@ -30,7 +32,7 @@ xccg cgn VDDPA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcpg cgp VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * COUPLING CAPACITORS
-* Bottom plates are on the drives. NMOS 0.1 pF and PMOS 0.35 pF are about 0.85 and 1.4 times
+* Bottom plates are on the drives. NMOS 0.1 pF and PMOS 0.35 pF are about 0.85 and 2 times
 * their gates' capacitance in inversion. The NMOS side is the weak one at ss_hot, where a
 * 58 fF cap left VM at 0.6 VDD and the drawn stage 2 points short of efficiency.
 xccn gn INN sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -6,8 +6,8 @@ cellname rename (UNNAMED) pa_stage
 snap internal
 
 # sizes as in cells/pa_stage.spice
-set units_n 4                   ;# pairs of 4 um stacks
-set units_p 20
+set units_n 4                   ;# pairs of 4 um stacks, 32 um
+set units_p 14                  ;# 112 um
 
 # CHANNELS
 dict set width VSS 2.0
