@@ -12,7 +12,7 @@ XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=251   $ VH = 0.42 VDD
 XMCG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VG, so the switches' gate charge dips it by less than 50 mV
 XMCH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 0.9 pF on VH
 * FIXED PART
-XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7   $ set on the extracted banks and stage (155 fF at D), leaving the C1 table 11 codes free above and 5 below
+XCF D OUT sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4   $ set on the extracted banks and stage (120 fF at D), leaving the C1 table 3 codes free above and 7 below
 * BIT 4
 XC4_0 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 2.1 um, because the drawn bottom-plate nets couple a few fF a bit and the MSB step needs this LSB to stay above 0.5 LSB
 XC4_1 D BP4 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1

@@ -8,7 +8,7 @@ snap internal
 
 # sizes as in cells/bank_c1.spice
 set unit 2.1
-set fixed 11.7
+set fixed 12.4
 
 # UNIT ARRAY
 # Bit 4 on the checkerboard, the other bits point-symmetric about the centre, dummies around
