@@ -2,8 +2,8 @@
 
 The output stage draws about 2 mW from VDDPA at every C2 code, so its own losses, not the load,
 set the drain efficiency. This note splits that power into its mechanisms at the full-power code
-(C2 = 0, C1 = c1_full) and at the -8 dBm code (C2 = 8, C1 = c1_m8), before and after the cascode
-pairs were drawn as series stacks.
+(C2 = 0, C1 = c1_full) and at the -8 dBm code (C2 = 8, C1 = c1_m8), before the change, with the
+cascode pairs drawn as series stacks, and with the PMOS then narrowed from 160 to 112 um.
 
 ## Method
 
@@ -19,7 +19,7 @@ in mW. The exact terms are:
   less the coil and P_OUT.
 
 These terms add up to the stage supply plus the power that the gate drive couples into the
-drains through C_gd, which comes from VDDLO. That residual is 3.6 to 5.3% in every run below.
+drains through C_gd, which comes from VDDLO. That residual is 2.6 to 5.3% in every run below.
 Note that ngspice gives a device's current in its conducting direction, so the bench takes the
 sign from v_ds. Without it the -8 dBm code, where D passes the rails and the devices conduct
 backwards for part of the cycle, did not balance by 16%.
@@ -31,8 +31,8 @@ overlap one another and do not add to the device terms.
   the difference of the two channel currents), times the node's swing and f. This is C V^2 f
   without knowing C.
 - Overlap: the current that both stacks carry at the same time, times VDDPA.
-- Gates: C V^2 f of both gates, with 118 fF and 250 fF from the coupling capacitors' ratios and the
-  measured swings. The LO buffer pays it, from VDDLO.
+- Gates: C V^2 f of both gates, with 118 fF and 250 fF (175 fF for the 112 um PMOS) from the
+  coupling capacitors' ratios and the measured swings. The LO buffer pays it, from VDDLO.
 - D is not listed as a loss. Its 155 fF is part of the tank and is resonated by the coil.
 
 The device terms need the stage's devices by name. The schematic stage is run with its drawn
@@ -110,18 +110,18 @@ About half of sp's capacitance is the devices' own, the cascode's gate-source an
 gate-drain capacitance, which no layout removes. The wiring and the contacted junction are the
 other half.
 
-## After the change
+## Stacked cascodes
 
 Each cascode pair is now a series stack on one diffusion, with its inner node 0.23 um long,
 uncontacted and without metal (cells/pa_stage.spice, layout/pa_stage.tcl). The device totals are
 unchanged, in 4 um fingers: 8 NMOS stacks and 40 PMOS stacks. Both gates of a stack are contacted
 at one end only, at about 430 ohm a finger, so the NMOS gate sees about 54 ohm and the PMOS gate
-about 11 ohm, 6 ps and 3 ps with their gate capacitance. Wider fingers would raise that
-resistance four times for each doubling (twice the resistance a finger, half the fingers). The
-48 private inner nodes cost nothing in simulation, because scripts/parallel.py merges identical
-stacks into one instance with m = N.
+about 11 ohm (15 ohm with the final 28 stacks), 6 ps and 3 ps with their gate capacitance. Wider
+fingers would raise that resistance four times for each doubling (twice the resistance a finger,
+half the fingers). The private inner nodes, one a stack, cost nothing in simulation, because
+scripts/parallel.py merges identical stacks into one instance with m = N.
 
-Full-power code (C2 = 0), the stacked stage:
+Full-power code (C2 = 0), stacked, PMOS still 160 um:
 
 | mW | tt ext | ss_hot ext | ff_cold ext | tt sch |
 |---|---|---|---|---|
@@ -147,32 +147,6 @@ Full-power code (C2 = 0), the stacked stage:
 | D minimum (V) | 0.045 | 0.158 | -0.029 | 0.008 |
 | D maximum (V) | 1.783 | 1.547 | 2.020 | 1.796 |
 
--8 dBm code (C2 = 8), the stacked stage:
-
-| mW | tt ext | ss_hot ext | ff_cold ext | tt sch |
-|---|---|---|---|---|
-| Stage supply (VDDPA) | 1.789 | 1.522 | 2.313 | 1.760 |
-| P_OUT into 50 ohm, all harmonics | 0.222 | 0.165 | 0.267 | 0.231 |
-| Coil (8.2 ohm) | 0.400 | 0.273 | 0.535 | 0.414 |
-| Banks and detector | 0.072 | 0.077 | 0.067 | 0.094 |
-| mn (NMOS) | 0.339 | 0.264 | 0.479 | 0.317 |
-| mkn (NMOS cascode) | 0.233 | 0.300 | 0.224 | 0.212 |
-| mp (PMOS) | 0.418 | 0.331 | 0.597 | 0.386 |
-| mkp (PMOS cascode) | 0.194 | 0.193 | 0.242 | 0.187 |
-| Sum of the exact terms | 1.878 | 1.603 | 2.411 | 1.841 |
-| Charge of sp, Q V f | 0.640 | 0.438 | 0.922 | 0.662 |
-| Charge of sn, Q V f | 0.192 | 0.114 | 0.268 | 0.204 |
-| Overlap, VDDPA x common current | 0.461 | 0.467 | 0.525 | 0.369 |
-| Sum less supply | +4.9% | +5.3% | +4.2% | +4.6% |
-| Gates, C V^2 f (from VDDLO) | 1.31 | 1.12 | 1.43 | 1.51 |
-| Fundamental P_OUT / supply (%) | 12.2 | 10.8 | 11.3 | 12.9 |
-| Charge of sp a cycle (fC) | 250 | 210 | 288 | 253 |
-| Charge of sn a cycle (fC) | 71 | 55 | 80 | 72 |
-| sp swing (V) | 1.048 | 0.852 | 1.311 | 1.073 |
-| sn swing (V) | 1.111 | 0.845 | 1.370 | 1.154 |
-| D minimum (V) | -0.005 | 0.089 | -0.068 | -0.041 |
-| D maximum (V) | 1.830 | 1.608 | 2.057 | 1.841 |
-
 At tt on the extracted stage the supply falls from 2.23 to 2.04 mW at the full-power code. The
 charge of sp falls from 320 to 241 fC a cycle (0.36 to 0.24 pF effective), but sp now swings
 1.01 V, so its share falls only from 0.69 to 0.60 mW. The larger gain is the overlap, from 0.68
@@ -182,40 +156,109 @@ at tt, fundamental P_OUT over supply in this window), where it was 1.6 points sh
 
 The four devices dissipate about as much at the -8 dBm code as at the full-power code (within
 3% at tt and ff_cold, 10% more at ss_hot), so the efficiency there is about half (12% at tt).
-What remains at the full-power code is 1.2 mW in the four devices at tt and 1.6 mW at ff_cold.
-Its causes are the charge of the inner nodes (0.78 mW at tt), now mostly the devices' own
-capacitance, and the overlap of the two stacks (0.44 mW), which the dead time at the gates sets.
+What remained at the full-power code was 1.2 mW in the four devices at tt and 1.6 mW at ff_cold,
+from the charge of the inner nodes (0.78 mW at tt), now mostly the devices' own capacitance, and
+the overlap of the two stacks (0.44 mW). Both were largest on the PMOS side, and VM sat at 0.53 to
+0.56 VDD, so the PMOS was stronger than the balance needs.
+
+## Narrower PMOS
+
+The PMOS was cut from 40 to 28 stacks (160 to 112 um), with the NMOS at 8 stacks (32 um) and the
+bias DACs at their default codes. 36 and 32 stacks gave 23.2 and 23.9% at ff_cold and 25.4 and
+26.9% at ss_hot in pa_full, and 28 stacks 24.5 and 28.2%. VM now sits at 0.50 to 0.52 VDD. An NMOS
+of 10 stacks with the PMOS at 40 was tried too: it gave ss_hot 0.4 points and took 0.4 points
+from ff_cold. The narrower PMOS takes 35 fF from D (120 fF at tt), so bank_c1's fixed MIM grew
+from 11.7 to 12.4 um square, which leaves the C1 table 3 codes free above and 7 below.
+
+Full-power code (C2 = 0), final stage:
+
+| mW | tt ext | ss_hot ext | ff_cold ext |
+|---|---|---|---|
+| Stage supply (VDDPA) | 1.951 | 1.458 | 2.555 |
+| P_OUT into 50 ohm, all harmonics | 0.617 | 0.434 | 0.737 |
+| Coil (8.2 ohm) | 0.335 | 0.204 | 0.478 |
+| Banks and detector | 0.056 | 0.053 | 0.056 |
+| mn (NMOS) | 0.304 | 0.229 | 0.424 |
+| mkn (NMOS cascode) | 0.150 | 0.160 | 0.164 |
+| mp (PMOS) | 0.344 | 0.258 | 0.499 |
+| mkp (PMOS cascode) | 0.201 | 0.166 | 0.263 |
+| Sum of the exact terms | 2.006 | 1.503 | 2.621 |
+| Charge of sp, Q V f | 0.406 | 0.260 | 0.618 |
+| Charge of sn, Q V f | 0.177 | 0.108 | 0.255 |
+| Overlap, VDDPA x common current | 0.252 | 0.199 | 0.321 |
+| Sum less supply | +2.8% | +3.1% | +2.6% |
+| Gates, C V^2 f (from VDDLO) | 1.22 | 1.03 | 1.32 |
+| Fundamental P_OUT / supply (%) | 31.3 | 29.6 | 28.1 |
+| Charge of sp a cycle (fC) | 168 | 138 | 201 |
+| Charge of sn a cycle (fC) | 67 | 55 | 78 |
+| sp swing (V) | 0.992 | 0.774 | 1.263 |
+| sn swing (V) | 1.074 | 0.811 | 1.338 |
+| D minimum (V) | 0.050 | 0.155 | -0.025 |
+| D maximum (V) | 1.737 | 1.478 | 1.990 |
+
+-8 dBm code (C2 = 8), final stage:
+
+| mW | tt ext | ss_hot ext | ff_cold ext |
+|---|---|---|---|
+| Stage supply (VDDPA) | 1.604 | 1.314 | 2.126 |
+| P_OUT into 50 ohm, all harmonics | 0.257 | 0.189 | 0.311 |
+| Coil (8.2 ohm) | 0.392 | 0.264 | 0.526 |
+| Banks and detector | 0.073 | 0.081 | 0.066 |
+| mn (NMOS) | 0.286 | 0.220 | 0.408 |
+| mkn (NMOS cascode) | 0.144 | 0.183 | 0.156 |
+| mp (PMOS) | 0.327 | 0.256 | 0.480 |
+| mkp (PMOS cascode) | 0.187 | 0.179 | 0.248 |
+| Sum of the exact terms | 1.667 | 1.372 | 2.196 |
+| Charge of sp, Q V f | 0.455 | 0.306 | 0.663 |
+| Charge of sn, Q V f | 0.192 | 0.121 | 0.269 |
+| Overlap, VDDPA x common current | 0.269 | 0.278 | 0.314 |
+| Sum less supply | +3.9% | +4.4% | +3.3% |
+| Gates, C V^2 f (from VDDLO) | 1.21 | 1.01 | 1.32 |
+| Fundamental P_OUT / supply (%) | 15.9 | 14.3 | 14.3 |
+| Charge of sp a cycle (fC) | 179 | 150 | 208 |
+| Charge of sn a cycle (fC) | 71 | 58 | 80 |
+| sp swing (V) | 1.042 | 0.835 | 1.305 |
+| sn swing (V) | 1.115 | 0.857 | 1.371 |
+| D minimum (V) | -0.013 | 0.072 | -0.075 |
+| D maximum (V) | 1.813 | 1.571 | 2.051 |
+
+At tt the four devices now dissipate 1.00 mW, against 1.18 mW with the 160 um PMOS and 1.40 mW
+before the change, and the overlap is 0.25 mW. The PMOS inner node carries 168 fC a cycle. Part
+of the gain at the full-power code is the network's. The regenerated table puts C1 at code 28 for
+C2 = 0, where R' is 590 ohm against 735 ohm, so the same swing at D delivers more power. The
+pa_full figures for 28 to 36 stacks above were taken with the old table, on a tank detuned by the
+35 fF lost at D. At the -8 dBm code the efficiency is 16% at tt.
 
 ## Whole IP
 
-pa_full with the stack, bank_c1 and bank_c2 extracted (`signoff sim signoff/dahpa.toml pa_full
---corner X`), with the C1 table regenerated for the stacked stage (C_par 154.6 fF at tt, headroom
-11 codes at the top of bank_c1 and 6 at the bottom). The efficiency before the change is that of
-the CI run of commit 3c9bf84.
+pa_full with the stage, bank_c1 and bank_c2 extracted (`signoff sim signoff/dahpa.toml pa_full
+--corner X`), with the C1 table regenerated for each stage. The efficiency before the change is
+that of the CI run of commit 3c9bf84, and the stacked column that of the stacked stage with the
+PMOS still at 160 um (commit 21ada33).
 
-| Corner | eff_pct before | eff_pct | pout_dbm | pstage_mw | vm_v | vstress_v |
-|---|---|---|---|---|---|---|
-| tt | 22.5 | 25.3 | -2.85 | 2.05 | 0.966 | 1.806 |
-| ss_hot | 20.3 | 23.7 | -4.21 | 1.60 | 0.904 | 1.626 |
-| ss_cold | 25.8 | 28.1 | -3.75 | 1.50 | 0.849 | 1.626 |
-| ff_cold | 20.3 | 22.4 | -2.27 | 2.65 | 1.043 | 1.986 |
+| Corner | eff_pct before | eff_pct stacked | eff_pct | pout_dbm | pstage_mw | vm_v | vstress_v |
+|---|---|---|---|---|---|---|---|
+| tt | 22.5 | 25.3 | 31.2 | -2.15 | 1.95 | 0.917 | 1.806 |
+| ss_hot | 20.3 | 23.7 | 29.3 | -3.67 | 1.47 | 0.844 | 1.626 |
+| ss_cold | 25.8 | 28.1 | 32.6 | -3.37 | 1.41 | 0.790 | 1.626 |
+| ff_cold | 20.3 | 22.4 | 28.0 | -1.45 | 2.56 | 0.996 | 1.987 |
 
-The 1.986 V at ff_cold is bank_c1's xmn1_1 |Vgd| with D at 2.02 V, as before the change. D is a
-sinusoid from 0.16 to 1.55 V at ss_hot, which stays 0.16 V above VSS because the NMOS stack is
-the weaker side there. At ff_cold it is clipped at both rails and passes them by 0.04 V
-(pa_full) and by 0.09 V (pa_step, -0.09 to 2.08 V).
+The 1.987 V at ff_cold is bank_c1's xmn1_1 |Vgd| with D at 1.99 V, as before the change. D is
+a sinusoid from 0.16 to 1.48 V at ss_hot, now about as far from either rail. At ff_cold it is
+clipped at both rails and passes them by up to 0.03 V (pa_full) and by 0.10 V (pa_step, -0.10 to
+2.08 V).
 
 The cascode gate taps stay at 0.083 and 0.917 of VDDPA (0.16 V and 1.82 V at ff_cold). With D
-from -0.09 to 2.08 V, the cascodes' |Vgd| comes to at most 1.91 V, so D's excursion past either
-rail lands on no terminal pair of the stage above 1.98 V. pa_step's 2.24 V at ff_cold is bank_c2's xmp1_2 |Vds| at the
-31 to 0 step (720 ns), also as before.
+from -0.10 to 2.08 V, the cascodes' |Vgd| comes to at most 1.92 V, so D's excursion past either
+rail lands on no terminal pair of the stage above 1.98 V. pa_step's 2.24 V at ff_cold is
+bank_c2's xmp1_2 |Vds| at the 31 to 0 step (720 ns), also as before.
 
 ## Runs
 
 Each column is one run at its corner, schematic or extracted as below. The runs before the change
 used the circuits of bc4bc54 with this testbench, its device names set to that netlist's (xmn,
-xmkn, xmp and xmkp on the schematic, Magic's merged X22, X0, X1 and X2 extracted). The runs after
-it used commit d1a7dc3 with the C1 table of 21ada33.
+xmkn, xmp and xmkp on the schematic, Magic's merged X22, X0, X1 and X2 extracted). The stacked
+stage with the 160 um PMOS ran at commit d1a7dc3, and the final stage at c0c938e.
 
     signoff sim signoff/dahpa.toml pa_loss --corner tt -D stage_layout= -D stage_netlist=
     signoff sim signoff/dahpa.toml pa_loss --corner tt
