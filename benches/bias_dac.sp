@@ -26,21 +26,11 @@ xdn vddn 0 vddn 0 nb3 nb2 nb1 nb0 vbn bias_dac
 xdp vddp 0 0 vddp pb3 pb2 pb1 pb0 vbp bias_dac
 xs vdd 0 in in en vbn vbp d pa_stage
 
-* REPLICA FINGERS
-* One finger of each kind runs on copies of the stage's own gate and drain voltages, so their VT
-* is the stage's whether the stage is the schematic or extracted (whose devices carry no names).
-ergn rgn 0 xs.gn 0 1
-ersn rsn 0 xs.sn 0 1
-xrn rsn rgn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ergp rgp 0 xs.gp 0 1
-ersp rsp 0 xs.sp 0 1
-xrp rsp rgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 .control
 set num_threads=1
 op
-let vtn = @m.xrn.msky130_fd_pr__nfet_01v8[vth]
-let vtp = abs(@m.xrp.msky130_fd_pr__pfet_01v8[vth])
+let vtn = @m.xs.xsn.xm.msky130_fd_pr__nfet_01v8[vth]
+let vtp = abs(@m.xs.xsp.xm.msky130_fd_pr__pfet_01v8[vth])
 let vgs_vt_n_v = v(vbn) - vtn
 let vgs_vt_p_v = v(vdd) - v(vbp) - vtp
 let idac_n_ua = -i(vdn)*1e6
@@ -65,8 +55,8 @@ alter vpb2 dc = 0
 alter vpb1 dc = 0
 alter vpb0 dc = 0
 op
-let span0_n_v = v(vbn) - @m.xrn.msky130_fd_pr__nfet_01v8[vth]
-let span0_p_v = v(vdd) - v(vbp) - abs(@m.xrp.msky130_fd_pr__pfet_01v8[vth])
+let span0_n_v = v(vbn) - @m.xs.xsn.xm.msky130_fd_pr__nfet_01v8[vth]
+let span0_p_v = v(vdd) - v(vbp) - abs(@m.xs.xsp.xm.msky130_fd_pr__pfet_01v8[vth])
 echo "span0_n_v = $&span0_n_v"
 echo "span0_p_v = $&span0_p_v"
 alter vnb3 dc = $&v(vdd)
@@ -78,8 +68,8 @@ alter vpb2 dc = $&v(vdd)
 alter vpb1 dc = $&v(vdd)
 alter vpb0 dc = $&v(vdd)
 op
-let span15_n_v = v(vbn) - @m.xrn.msky130_fd_pr__nfet_01v8[vth]
-let span15_p_v = v(vdd) - v(vbp) - abs(@m.xrp.msky130_fd_pr__pfet_01v8[vth])
+let span15_n_v = v(vbn) - @m.xs.xsn.xm.msky130_fd_pr__nfet_01v8[vth]
+let span15_p_v = v(vdd) - v(vbp) - abs(@m.xs.xsp.xm.msky130_fd_pr__pfet_01v8[vth])
 echo "span15_n_v = $&span15_n_v"
 echo "span15_p_v = $&span15_p_v"
 .endc

@@ -4,6 +4,9 @@ Calibration detector at the PA output, loaded by cmp
 .csparam dv8={vref_m8}
 .csparam dv6={vref_m6}
 .csparam dv4={vref_m4}
+.csparam a8={tone_m8}
+.csparam a6={tone_m6}
+.csparam a4={tone_m4}
 .param trst=10n
 
 * SUPPLIES
@@ -36,10 +39,6 @@ Xc vddc 0 clk detp detn out cmp
 .control
 set num_threads=1
 save v(in) v(xd.g) v(detp) v(detn) i(vdd) i(vddc)
-* tone amplitudes at IN for -8, -6, -4 dBm into 50 ohm
-let a8 = 0.1259
-let a6 = 0.1585
-let a4 = 0.1995
 
 * source-to-IN gain at 2.44 GHz
 ac lin 1 2.44e9 2.44e9
@@ -144,6 +143,9 @@ let ripple_mv = $rip8*1e3
 let idet_ua = $idet*1e6
 let icmp_ua = $icmp*1e6
 echo "tau_ns = $&tau_ns"
+echo "tone_m8_v = $&a8"
+echo "tone_m6_v = $&a6"
+echo "tone_m4_v = $&a4"
 echo "gin = $gin"
 echo "in_m8_mv = $&in_m8_mv"
 echo "coupling = $coupling"

@@ -2,6 +2,7 @@ Offset of the detection chain at the -8 dBm level, det and cmp together
 .include benches/levels.inc
 .csparam vcm={vcm}
 .csparam dv8={vref_m8}
+.csparam a8={tone_m8}
 .param trst=10n tclk=110n
 
 * SUPPLIES
@@ -34,7 +35,6 @@ Xc vddc 0 clk detp detn out cmp
 .control
 set num_threads=1
 save v(in) v(detp) v(detn) v(out)
-let a8 = 0.1259
 
 * source-to-IN gain at 2.44 GHz
 ac lin 1 2.44e9 2.44e9
@@ -99,9 +99,9 @@ let vflip = ($lo + $hi)/2
 set vflip = "$&vflip"
 
 * HELD SLOPE
-* DETP at a tone 0.5 dB above -8 dBm (133.36 mV), against the bisection's own DETP
-set a85 = 0.13336
-let amp = $a85/$gin
+* DETP at a tone 0.5 dB above the reference's, against the bisection's own DETP
+let a85 = a8*10^(0.5/20)
+let amp = a85/$gin
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 tran 10p 108n
 meas tran p85 avg v(detp) from=98n to=108n
@@ -109,7 +109,7 @@ meas tran p85 avg v(detp) from=98n to=108n
 * FIGURES
 * replica gain from the first two reads
 let grep = ($n_second - $n_first)/($v_second - $v_first)
-let slope = (p85 - $p8)/($a85 - a8)
+let slope = (p85 - $p8)/(a85 - a8)
 * offset at the comparator's input, DETP - DETN at the -8 dBm tone with the committed reference
 let offset_mv = grep*$vflip*1e3
 * the same as a shift of the -8 dBm flip point

@@ -27,16 +27,6 @@ xdn vddd 0 vddd 0 nb3 nb2 nb1 nb0 vbn bias_dac
 xdp vddd 0 0 vddd pb3 pb2 pb1 pb0 vbp bias_dac
 xs vdda 0 inn inp en vbn vbp d pa_stage
 
-* REPLICA FINGERS
-* One finger of each kind runs on copies of the stage's own gate and drain voltages, so their VT
-* is the stage's whether the stage is the schematic or extracted (whose devices carry no names).
-ergn rgn 0 xs.gn 0 1
-ersn rsn 0 xs.sn 0 1
-xrn rsn rgn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ergp rgp 0 xs.gp 0 1
-ersp rsp 0 xs.sp 0 1
-xrp rsp rgp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * full-power network with the coil model, VM bypass and divider, 50 ohm load
 lcoil d dl 6.4n
 rcoil dl vm 8.2
@@ -52,8 +42,8 @@ rload out 0 50
 set num_threads=1
 save v(lo) v(inn) v(inp) v(xs.gn) v(xs.gp) v(d) v(vm) v(vdda) v(vbn) v(vbp) i(vbuf)
 op
-let vtn = @m.xrn.msky130_fd_pr__nfet_01v8[vth]
-let vtp = abs(@m.xrp.msky130_fd_pr__pfet_01v8[vth])
+let vtn = @m.xs.xsn.xm.msky130_fd_pr__nfet_01v8[vth]
+let vtp = abs(@m.xs.xsp.xm.msky130_fd_pr__pfet_01v8[vth])
 let vdd_v = v(vdda)
 let thp = vdd_v - vtp
 let mid = vdd_v/2

@@ -17,7 +17,6 @@ C_PAR_GUESS = 155e-15           # the tuning cap leaves this much for the stage
 T_EN = 1.025e-9                 # EN's mid-edge in fit_stage.sp
 WINDOW_CYCLES = 40
 T_SETTLE = 160e-9
-DET_TONES = (0.1259, 0.1585, 0.1995)   # det.sp's tones at IN, -8, -6 and -4 dBm
 
 
 def phasor(t, y, t0, cycles):
@@ -101,7 +100,7 @@ def detector_points(vals):
         vals, ["vref_m8_mv", "vref_m6_mv", "vref_m4_mv", "notone_mv", "replica_gain"], "det")
     if not 0.5 < grep < 1.5:
         raise blocks.BlockError(f"det: replica gain {grep:g} is out of range")
-    amps = [0.0, *DET_TONES]
+    amps = [0.0, *blocks.need(vals, ["tone_m8_v", "tone_m6_v", "tone_m4_v"], "det")]
     refs = [notone / grep * 1e-3, u8 * 1e-3, u6 * 1e-3, u4 * 1e-3]
     if any(b <= a for a, b in zip(refs, refs[1:])):
         raise blocks.BlockError(f"det: balancing references do not rise with the tone: {refs}")

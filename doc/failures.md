@@ -354,6 +354,79 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   0.1 ns the routed hold slack was 0.107 ns, because repair aims at the margin with
   placement-stage wire estimates. Fix: a margin of 0.15 ns, which gave 0.220 ns routed.
 
+## Stacked output stage and its power budget
+
+- **The budget did not balance by 16 to 18% at the -8 dBm code.** ngspice's `@m[id]` gives a
+  device's current in its conducting direction, so when D passed a rail and a device
+  conducted backwards its power still counted as forward. Fix: each channel current takes
+  the sign of its v_ds (`x/(abs(x)+1e-9)`, since the control language has no `sgn`). Runs:
+  pa_loss at tt, schematic and extracted stage.
+- **No device terms in the first pa_loss run.** The `save` commands stood before the loop's
+  `reset`, which drops them. Fix: save after each reset.
+- **14 Magic DRC errors in the first stacked layout.** The cascode comb's drops fell outside
+  its local interconnect (li.3, li.6), the guard ring stood 0.21 um from the comb's poly
+  contacts where licon.9 with psdm.5a needs 0.235 um, and drops to gp from the small row
+  sat 0.04 um from the new PMOS gate drops (met1.2). Fix: the comb starts 0.2 um in, the
+  rings stand at 3.2 um, and those drops sit on the 0.82 um drop grid.
+- **parallel.py stopped on bank_c1's two-terminal MIMs** once it looked for stacks (an
+  IndexError in `make build`). Fix: the stack filter works on each device's set of nets.
+- **No C1 headroom at the top after the PMOS went from 160 to 112 um.** C_par at D fell from
+  155.6 to 120 fF, and the table wanted code 31 with 9.5 degrees of phase left. Fix: bank_c1's
+  fixed MIM from 11.7 to 12.4 um (12.8 um overshot to 11 codes above and 1 below).
+
+## Load at OUT
+
+- **bank_c2's source strap on the gate contact.** With 2 x 4 um switches Magic found 31 DRC
+  errors, and LVS put the five switch gates on VSS (30 nets against 35). The strap sat a fixed
+  2.0 um below the unit's centre, which with 4 um fingers is the diffusion's edge, where its
+  metal1 touched the lower gate contact's patch. Fix: the strap sits a third of the finger
+  width below the centre (2.0 um at 6 um fingers, as before).
+- **Slow full-power settling after the new C1 table.** pa_step at ss_hot gave settle_err_db
+  1.40 dB against 1 dB (envelope -1.41 dB at 50 ns, -0.38 dB at 100 ns). The code-0 C1 went
+  from 20 to 27, so the 31 -> 0 step turned three bank_c1 bits on and one off at once, and
+  bank_c1's VG and VH, each on 0.9 pF behind a slow resistor string, left the on gates about
+  0.2 V low for over 100 ns. Five times the capacitance on VH alone gave 1.26 dB, on VG and VH
+  0.07 dB. Fix: 4.3 pF each on VG and VH (settle 0.085 dB at ss_hot).
+- **Full power at ss_hot short of -3.5 dBm with the load at OUT alone.** The ss_hot stage fit
+  is a 6.35 mA source behind 150 ohm, and that 150 ohm limits what a lower R' gains: with C1
+  at the top of its bank the network model gives at most -3.6 to -3.7 dBm. The detector's
+  load (248 to 139 fF) and bank_c2's switches (2 x 6 to 2 x 4 um, C2 least 480 to 406 fF)
+  took pa_full at ss_hot from -4.49 to -3.95 dBm; the rest came from the stage.
+
+## Bias DAC feed
+
+- **Slow bias start-up.** A feed pair of 9 x 40/1 um at 5 uA took 300 to 385 ns to settle
+  after its kick (bias_startup, ss_cold), because the pair's gate capacitance met a loop
+  gain near one below the operating point. Fix: ten units, 10 uA branches and a stronger
+  kick device (1/0.5 um): 82 to 116 ns.
+- **Weak start-up kick.** With the kick device at 0.42/1 um the zero-current start took
+  129 ns at ss_hot. Fix: 1/0.5 um (53 ns at that stage of the design).
+- **Feed-current mismatch.** The first feed (4:1 pair, 0.35 um resistor, short mirrors) gave
+  VBN a sigma of 8.5 mV at ss_hot (30 fixed seeds, a scratch deck), from a 3% sigma of the
+  feed current on a 0.19 V offset. Fix: an 8:1 pair, a 1.41 um resistor and longer mirrors
+  (4.7 mV).
+- **New codes broke lo_buf rows.** With the new feed at codes N 8 and P 4 the old buffer
+  failed drive_duty (52.36% at ss_hot) and lo_buf_swing_n (94.83% at ss_cold), because a
+  stronger NMOS bias and a weaker PMOS bias lengthened both gate windows.
+- **Dead time, six attempts on the buffer's N drive** (rise / fall in ps at tt, ss_hot,
+  ss_cold, ff_cold; lo_buf bench with the stage as load):
+  - new bias alone: rise 5.2 / 7.0 / 9.0 / 3.9, fall -7.5 / -5.8 / -1.2 / -12.5;
+  - xm6n from m 2 to 1: fall 11.6 / 17.8 / 21.2 / 1.4, drive_duty up to 55.6%;
+  - xm6n 5 to 4 um: fall -1.6 / 2.4 / 6.2 / -5.5, drive_duty 53.3% at ss;
+  - xm5n 3 to 4.5 um: fall 3.5 / 9.3 / 10.9 / -0.2, duty_n 39.5% at ss_hot;
+  - then xm5p 3.5 um: fall -1.8 / 0.6 / 1.6 / -3.7, drive_duty 52.1% at ss_cold;
+  - then xm5n 6 um, xm3n 4.4 um, N code 7 and xm5p 3.75 um (kept): every fall met, rise
+    4.3 / 7.7 / 9.0 / -0.24.
+  The PMOS off-window is about 17 ps longer at ss_cold than at ff_cold (53.4% against 49.1%
+  of the period), mostly from the P bias (-0.062 against +0.024 V about VT), which nearly
+  fills the 0 to 10 ps band at each edge. The P replica runs at a Vsd of about 0.5 V where
+  the stage's PMOS sees about 1.1 V at ff_cold, which may account for part of it; this has
+  not been checked.
+- **The stage's row with bias_dac in its bench.** Biasing pa_stage_tx through the DACs gave
+  the same figures within 0.03 points, but signoff judges a row of the stage's analog
+  configuration on drawn blocks alone and failed it while bias_dac is a schematic. The bench
+  keeps the DACs' outputs typed per corner until bias_dac is drawn.
+
 ## CI run time
 
 - **CI over its two-hour limit.** The clean-clone run of the commit that brought the model
