@@ -119,15 +119,15 @@ table: deps layout
 	  --cpar-log build/signoff/pa_stage.sim.pa_stage_cd/spec/pa_stage_cd/tt/run.log \
 	  --cdet 139 --cbp 30.6 --extracted
 
-# outside CI: the range's crossings, and pa_full under mismatch (doc/crossings.md, doc/mismatch.md)
+# outside CI: the range's crossings, and pa_full and model_check under mismatch (doc/crossings.md,
+# doc/mismatch.md)
 CROSS_BENCHES := lo_buf pa_stage bias_dac banks det cmp pa_full
 CROSS_CORNERS := tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot,ss_high_cold,ss_high_hot,ff_low_cold,ff_hot_low,ff_high_hot,ss_passlow,ff_passhigh
 crossings: build
-	signoff sim crossings/dahpa.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS)
+	signoff sim crossings/dahpa.toml $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0
 
 mismatch: build
-	signoff sim mismatch/dahpa.toml pa_full --out build/signoff/dahpa-mismatch-pa_full
-	signoff sim mismatch/dahpa.toml model_check --out build/signoff/dahpa-mismatch-model_check
+	signoff sim mismatch/dahpa.toml pa_full model_check
 
 # doc/datasheet.md and its plots from a sign-off run folder (RUN=FOLDER for another run)
 RUN ?= build/signoff/dahpa

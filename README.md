@@ -21,7 +21,9 @@ search finds the C2 code of each level.
 Each block is a hand-written SPICE subcircuit on the kit's devices, one a file in `cells/`:
 lo_buf, pa_stage, bias_dac (two instances), bank_c1, bank_c2, det and cmp. The level above,
 with the coil model, C_bp and the VM divider, is `top/dahpa.spice`. pa_stage, bank_c1 and
-bank_c2 are drawn by the Magic scripts in `layout/`. The logic is `rtl/pa_ctrl.sv`, with the C1 table
+bank_c2 are drawn by the Magic scripts in `layout/`; each of pa_stage's devices and its cascode
+is a series stack on one diffusion, its inner node uncontacted. Both bias DACs run from a
+beta-multiplier feed that does not follow the supply (its start-up is the bias_startup bench). The logic is `rtl/pa_ctrl.sv`, with the C1 table
 `rtl/c1_table.svh` written by `scripts/c1_table.py` from the extracted banks and stage at the
 typical corner and the exact network equations. Benches are plain ngspice decks in `benches/`, and
 the FFT measurement is in `meas/`. The Verilog-A envelope model is `model/dahpa_env.va`; the
@@ -39,7 +41,7 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 | VSS | ground | |
 | LO | input | 2.44 GHz LO, rail to rail, from a 50 ohm source |
 | EN | input | runs the buffer and the stage (pa_en from the logic) |
-| NB3..NB0, PB3..PB0 | input | gate-bias DAC codes, N and P (defaults 8 and 9) |
+| NB3..NB0, PB3..PB0 | input | gate-bias DAC codes, N and P (defaults 7 and 4) |
 | C2_4..C2_0 | input | C2 code: 0 is full power, 31 least power |
 | C1_4..C1_0 | input | C1 code, table(C2) from the logic |
 | OUT | output | tap of the transformer, to the 50 ohm load |
@@ -157,8 +159,8 @@ Other targets:
 | `make layout`, `make extract` | draws pa_stage, bank_c1 and bank_c2 in Magic into build/layout, and extracts them (build/extracted, and merged into build/netlist) |
 | `make layout-png` | writes the layout plots doc/img/pa_stage.png, bank_c1.png and bank_c2.png |
 | `make table` | rewrites the C1 table from the extracted banks and the extracted stage's capacitance at D, at tt |
-| `make crossings` | the blocks' benches and pa_full at the range's crossings, outside CI |
-| `make mismatch` | pa_full under fixed-seed mismatch at tt and ss_hot, outside CI |
+| `make crossings` | the blocks' benches and pa_full at every crossing of process, supply and temperature that CI does not run, and with the passives against the devices, outside CI |
+| `make mismatch` | pa_full under fixed-seed mismatch at every corner, and model_check with six samples at ss_hot, outside CI |
 
 ## Sign-off
 
@@ -167,14 +169,15 @@ bench at every corner of the locked limits file and judges each row of the speci
 `signoff/dahpa.toml` holds the whole IP; `signoff/pa_stage.toml`, `signoff/bank_c1.toml` and
 `signoff/bank_c2.toml` hold the drawn blocks (DRC, LVS, extraction and one row each). The
 whole IP simulates each drawn block from Magic's extraction (`signoff extract` through the
-block's own configuration) with its parallel fingers merged into one instance each by
-`scripts/parallel.py` (m = mult = fingers, so that the kit's mismatch term scales as for
-separate fingers), which signoff takes as the project's own extraction: it must match the
-schematic and hold at least half of the capacitance that Magic finds. The
+block's own configuration) with its parallel fingers, and the output stage's identical
+cascode stacks, merged into one instance each by `scripts/parallel.py` (m = mult = fingers,
+so that the kit's mismatch term scales as for separate fingers, under the schematic's instance
+names), which signoff takes as the project's own extraction: it must match the schematic and
+hold at least half of the capacitance that Magic finds. The
 model's benches (cal_model, model_check, ook_model) and the logic's (logic, flow) are
 commands that signoff runs at each corner, or once where no corner bears on them; each fits
 or simulates what it needs itself. Five planted faults, each a patch that signoff applies to
-a copy, must each fail their row: a swapped bias pair (ptotal), a miswired LO predriver
+a copy, must each fail their row: a swapped bias pair (eff_full), a miswired LO predriver
 (pout_full), bank_c1's code bus wired in reverse in the top level (model_agree), a search that
 keeps a bit on the wrong comparator polarity (logic_bench), and, in bank_c1's configuration,
 a switch row drawn with its sources on VSS (LVS).
@@ -190,4 +193,5 @@ everything that failed stands in `signoff/pending` with its reason; it is not a 
   that covers it.
 - `doc/failures.md`: each design failure met, with its cause and fix.
 - `doc/crossings.md`: the blocks and pa_full at the range's crossings, outside CI.
-- `doc/mismatch.md`: pa_full under fixed-seed mismatch at tt and ss_hot, outside CI.
+- `doc/mismatch.md`: pa_full and model_check under fixed-seed mismatch, outside CI.
+- `doc/loss_budget.md`: where the output stage's power goes, before and after its cascodes were stacked.

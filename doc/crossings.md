@@ -1,63 +1,65 @@
 # The range's crossings
 
 The four corners of CI hold the slow devices at 1.62 V and the fast ones at 1.98 V, with the
-passives following the devices. We also ran the blocks' short benches and pa_full at three
-crossings of the specification's ranges, from the configuration crossings/dahpa.toml (outside
-signoff/, so CI does not run it):
+passives following the devices. The configuration crossings/dahpa.toml (outside signoff/, so CI
+does not run it) adds every other combination of process, supply and temperature, with the
+passives following the devices, and two corners with the passives against them:
 
 | Corner | Devices | Supply | Temperature | res and cap |
 |---|---|---|---|---|
-| ff_hot_low | ff | 1.62 V | 70 C | low |
+| tt_low_cold, tt_low_hot | tt | 1.62 V | 0, 70 C | typical |
+| tt_high_cold, tt_high_hot | tt | 1.98 V | 0, 70 C | typical |
+| ss_high_cold, ss_high_hot | ss | 1.98 V | 0, 70 C | high |
+| ff_low_cold, ff_hot_low | ff | 1.62 V | 0, 70 C | low |
+| ff_high_hot | ff | 1.98 V | 70 C | low |
 | ss_passlow | ss | 1.62 V | 0 C | low |
 | ff_passhigh | ff | 1.98 V | 0 C | high |
 
-Slow devices at 1.62 V and 0 C with high passives is ss_cold, which CI runs. The figures
-below come from `make crossings` (`signoff sim crossings/dahpa.toml lo_buf pa_stage bias_dac
-banks det cmp pa_full --corner ff_hot_low,ss_passlow,ff_passhigh`), run once on 2026-12-21 in
-the work tree of commit c8a25cc, whose circuits are those of the CI run in the README. pa_stage,
-bank_c1 and bank_c2 were simulated extracted, every other block as a schematic. An earlier run
-on commit 1cb67b0, before the stage was drawn, is summarised at the end.
+The figures below come from `make crossings` (`signoff sim crossings/dahpa.toml lo_buf pa_stage
+bias_dac banks det cmp pa_full --corner ... --samples 0`), run once on 2026-12-22 in the work
+tree of commit 2026928, whose circuits are those of the CI run in the README. pa_stage, bank_c1
+and bank_c2 were simulated extracted, every other block as a schematic.
 
 ## Results
 
-| Row | Limit | ff_hot_low | ss_passlow | ff_passhigh |
-|---|---|---|---|---|
-| eff_full (%) | >= 20 | **19.4** | 23.7 | 23.7 |
-| pout_full (dBm) | >= -6 | -5.13 | -5.29 | -0.72 |
-| ptotal (mW) | <= 8, typical corner only | 5.30 | 4.73 | 9.20 |
-| vstress_full (V) | <= 1.98 | 1.625 | 1.625 | **1.987** |
-| drift_full (dB) | <= 0.05 | 0.0011 | 0.0019 | 0.0012 |
-| h2 / h3 (dBc), stretch | <= -30 | -18.2 / -23.5 | -21.7 / -23.4 | -20.9 / -18.8 |
-| bias_vt_n / bias_vt_p (V) | +-0.1 | -0.014 / +0.078 | -0.012 / -0.070 | -0.033 / +0.047 |
-| lo_buf duty N / P (%) | 45 to 55 | 47.7 / 51.2 | 46.8 / 52.2 | 49.7 / 50.5 |
-| lo_buf swing N / P (% of VDD) | >= 95 | 100 / 100 | 97 / 100 | 100 / 100 |
-| drive_duty (%) | 48 to 52 | 48.6 | **52.4** | 49.5 |
-| drive_dead_rise / fall (ps) | 0 to 10 | **5.6 / -8.7** | **17.3 / 5.8** | **6.1 / -10.7** |
-| det_drift (dB) | +-0.45 | 0.281 | 0.035 | -0.156 |
-| det_acq (ns) | <= 80 | 37.2 | 37.2 | 42.6 |
-| cmp_decide (ns) / cmp_sign | <= 10 / 4 | 0.315 / 4 | 0.345 / 4 | 0.262 / 4 |
+pa_full at the full-power code, and the drive and detector rows:
 
-The pa_stage bench (lo_buf, the extracted pa_stage and both DACs into the full-power
-network) gave 27.8, 34.0 and 29.3% with the buffer drawing 3.5, 3.3 and 5.4 mW.
+| Corner | eff_full (%) | pout_full (dBm) | ptotal (mW) | vstress_full (V) | VM (V) | h2 / h3 (dBc) | dead rise / fall (ps) | drive_duty (%) | det_drift (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_low_cold | 34.0 | -2.99 | 5.08 | 1.625 | 0.769 | -29.5 / -20.7 | **11.3** / **-2.5** | 50.4 | -0.087 |
+| tt_low_hot | 31.7 | -3.44 | 5.16 | 1.625 | 0.784 | -26.5 / -22.3 | **10.0** / **-2.2** | 50.0 | 0.104 |
+| tt_high_cold | 32.9 | -0.51 | 8.24 | **1.987** | 0.973 | -31.5 / -17.5 | 6.8 / **-2.4** | 50.0 | -0.074 |
+| tt_high_hot | 31.4 | -0.92 | 8.30 | **1.987** | 0.981 | -27.7 / -19.4 | 6.2 / **-2.5** | 49.9 | 0.112 |
+| ss_high_cold | 34.1 | -0.11 | 8.37 | **1.987** | 0.971 | -31.2 / -19.0 | 8.3 / **-2.4** | 50.3 | -0.215 |
+| ss_high_hot | 31.9 | -0.60 | 8.39 | **1.987** | 0.983 | -28.1 / -20.8 | 7.5 / **-2.5** | 50.1 | -0.025 |
+| ff_low_cold | 31.1 | -3.43 | 5.11 | 1.625 | 0.770 | -30.0 / -18.6 | 6.3 / **-3.0** | 49.3 | 0.092 |
+| ff_hot_low | 29.9 | **-3.89** | 5.16 | 1.625 | 0.787 | -26.1 / -20.9 | 7.6 / **-4.0** | 49.1 | 0.277 |
+| ff_high_hot | 29.4 | -1.48 | 8.22 | **1.986** | 0.978 | -27.4 / -18.1 | 4.4 / **-3.8** | 49.2 | 0.285 |
+| ss_passlow | 30.6 | **-4.08** | 4.85 | 1.625 | 0.764 | -28.9 / -21.7 | 9.1 / **-5.1** | 51.3 | 0.066 |
+| ff_passhigh | 33.8 | 0.40 | 8.81 | **1.987** | 0.959 | -31.7 / -17.2 | 4.8 / **-1.7** | 49.2 | -0.187 |
+
+Every block bench kept working: bias_vt_n and bias_vt_p stay within -0.053 to +0.049 V,
+lo_buf's duty within 46.2 to 52.1% and its swing at 100% of VDD, det_acq at most 66.3 ns and the
+comparator decides within 0.40 ns with four right decisions at every crossing.
 
 ## What the crossings show
 
-- Every block keeps working at the three crossings. The headline row does not hold at all of
-  them: at ff_hot_low (fast devices, 1.62 V, 70 C, low passives) the efficiency is 19.4%
-  against 20%, with P_OUT at -5.13 dBm. Its cause has not been traced; it is not mended, and
+- The headline holds with margin everywhere: the least efficiency is 29.4% (ff_high_hot). The
+  19.4% that ff_hot_low gave before the output stage was stacked is now 29.9%.
+- The project's full-power margin row (pout_margin, at least -3.5 dBm) misses at the two
+  corners that pair 1.62 V with low MIM capacitance: ff_hot_low (-3.89 dBm) and ss_passlow
+  (-4.08 dBm). The C1 table does not follow the MIM corner, so the tank is detuned by about 5%
+  there, on top of the low supply. The specification's row (-6 dBm) holds at both, and the -4 dBm
+  level stays reachable from code 0 there (within the level row's 1.5 dB). It is not mended, and
   signoff/pending lists it under crossings.
-- ff_passhigh is the only corner where the total supply passes 8 mW (9.2 mW, 5.4 mW of it in
-  the buffer). The specification bounds the total at the typical corner only, so this is no
-  miss, but it is the largest total seen.
-- vstress_full at ff_passhigh (1.987 V) is the Vgd of bank_c1's bit-0 input inverter, the same
-  mechanism as at ff_cold, and stays listed under vstress_full.
-- One dead-time row misses at each crossing (rising edge 17.3 ps at ss_passlow, falling edge
-  -8.7 and -10.7 ps at the fast ones), as at the corners of CI, and drive_duty misses at
-  ss_passlow (52.4% against 52%; CI's worst is 51.97% at ss_cold). signoff/pending lists
-  them under the dead-time rows and under crossings.
-- det_drift reaches 0.28 dB at ff_hot_low, inside its 0.45 dB line.
+- vstress_full reaches 1.987 V at every 1.98 V corner, bank_c1's bit input inverter as at
+  ff_cold; it stays listed under vstress_full.
+- The falling dead time is negative at every crossing (-1.7 to -5.1 ps) and the rising one
+  passes 10 ps at both tt corners at 1.62 V, as at the corners of CI; the dead-time rows list
+  them.
+- The total supply passes 8 mW at every 1.98 V corner (8.2 to 8.8 mW). The specification bounds
+  it at the typical corner only.
 
-The earlier run on commit 1cb67b0 (stage as a schematic, the detector before its start-up
-and offset changes) gave 21.8, 25.1 and 26.6% efficiency, vstress_full 1.988 V at
-ff_passhigh, drive_duty 52.2% at ss_passlow and dead times of -3.5 / -2.2 ps at ff_hot_low
-and -1.1 / -5.3 ps at ff_passhigh.
+Earlier records: the run on commit c8a25cc (three crossings, unstacked stage) gave 19.4% at
+ff_hot_low, and the run on commit 1cb67b0 (stage as a schematic) 21.8, 25.1 and 26.6% at
+ff_hot_low, ss_passlow and ff_passhigh.

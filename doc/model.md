@@ -25,7 +25,8 @@ bank_c2). The envelope follows its steady value with the tank's loaded time cons
 
 The detector is a peak hold of the tone's balancing reference u(A): the VREF - VCM at which
 DETN sits on the held DETP for a tone of amplitude A, interpolated linearly between no tone and
-the three level tones. It charges with the detector's acquisition time constant and is pulled
+the three tones whose references levels.inc commits (each level's target less half the local C2
+step). It charges with the detector's acquisition time constant and is pulled
 to its no-tone level while DET_RST is high. CMP is a tanh over 1 mV of the held level plus the
 chain's offset, less VREF - VCM, read by pa_ctrl through the same bridge as on transistors.
 
@@ -58,7 +59,7 @@ in the same sample. No fit result is committed or cached, and every command refi
 |---|---|---|
 | model_fit | the fit alone (`make model`) | the fit's figures |
 | cal_model | fit with the sample's offset, then pa_ctrl by d_cosim on the model: the stored codes first (untrimmed), three searches with the committed references, and the three calibrated levels | level_err_db, untrimmed_db, offset_mv, codes |
-| model_check | fit, the model's nearest code to each level, the model at those codes, and the whole PA on transistors at the same codes (`make compare`) | model_err_db, both P_OUT of each level |
+| model_check | fit without the detector's transfer (P_OUT does not depend on it), the model's nearest code to each level, the model at those codes, and the whole PA on transistors at the same codes (`make compare`) | model_err_db, both P_OUT and the transistors' drain efficiency of each level |
 | ook_model | fit, then 127 bits of PRBS7 at 1 Mb/s through the model, Gaussian-shaped (BT 0.5, 10 codes a bit, C1 from the table, EN off below the least code) and rectangular | sidelobe_db |
 | logic | fit at tt, written as the PA table of the logic's behavioural PA | (the logic's figures) |
 
