@@ -101,7 +101,8 @@ set vflip = "$&vflip"
 * HELD SLOPE
 * DETP at a tone 0.5 dB above the reference's, against the bisection's own DETP
 let a85 = a8*10^(0.5/20)
-let amp = a85/$gin
+set a85 = "$&a85"
+let amp = $a85/$gin
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 tran 10p 108n
 meas tran p85 avg v(detp) from=98n to=108n
@@ -109,7 +110,7 @@ meas tran p85 avg v(detp) from=98n to=108n
 * FIGURES
 * replica gain from the first two reads
 let grep = ($n_second - $n_first)/($v_second - $v_first)
-let slope = (p85 - $p8)/(a85 - a8)
+let slope = (p85 - $p8)/($a85 - a8)
 * offset at the comparator's input, DETP - DETN at the -8 dBm tone with the committed reference
 let offset_mv = grep*$vflip*1e3
 * the same as a shift of the -8 dBm flip point

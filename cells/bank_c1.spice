@@ -6,13 +6,14 @@
 * near 1.1 V at ss_hot). VG feeds only the gate drivers.
 * Off bottom plates sit at VH = 0.42 VDD and follow D by about 80%, so they stay inside about 0.1 to
 * 1.55 V and neither the drain junction nor the off switch conducts.
-XRA VDD VG VSS sky130_fd_pr__res_high_po_0p35 l=131   $ 3 uA string, VG = 0.78 VDD
-XRB VG VH VSS sky130_fd_pr__res_high_po_0p35 l=215
-XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=251   $ VH = 0.42 VDD
-* VG and VH each hold about 4.3 pF, because the string restores them only slowly and they must take a
-* code step's gate and plate charge themselves. With 0.9 pF each, the step from C1 = 5 to 27 (three bits
-* on, one off) left the on gates about 0.2 V low at ss_hot, and the envelope at full power was still
-* 1.4 dB low 50 ns after the step.
+XRA VDD VG VSS sky130_fd_pr__res_high_po_0p35 l=26   $ 15 uA string, VG = 0.78 VDD
+XRB VG VH VSS sky130_fd_pr__res_high_po_0p35 l=43
+XRC VH VSS VSS sky130_fd_pr__res_high_po_0p35 l=50   $ VH = 0.42 VDD
+* VG and VH each hold about 4.3 pF, because they must take a code step's gate and plate charge
+* themselves. With 0.9 pF each, the step from C1 = 5 to 27 (three bits on, one off) left the on gates
+* about 0.2 V low at ss_hot, and the envelope at full power was still 1.4 dB low 50 ns after the step.
+* The string runs at 15 uA, so the reservoirs charge with a time constant of about 90 ns after the
+* supply rises. At 3 uA it was about 0.4 us, and the start-up search decided on a detuned tank.
 XMCG VSS VG VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 XMCH VSS VH VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=10 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
 * FIXED PART

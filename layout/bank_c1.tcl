@@ -153,7 +153,7 @@ foreach {group body} {mp1 VDD mp2 VG} {
 # resistors
 set resistors [list]
 foreach k {4 3 2 1 0} { lappend resistors rg_$k 40 G$k GD$k }
-foreach {name l a b} [concat $resistors {rsa 131 VG VDD rsb 215 VH VG rsc 251 VSS VH}] {
+foreach {name l a b} [concat $resistors {rsa 26 VG VDD rsb 43 VH VG rsc 50 VSS VH}] {
     set x [expr {$x + [res_width $l] / 2.0}]
     res $name $x $rowb $l $a $b c1 c2
     set x [expr {$x + [res_width $l] / 2.0 + 1.0}]

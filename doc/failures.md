@@ -427,6 +427,21 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   configuration on drawn blocks alone and failed it while bias_dac is a schematic. The bench
   keeps the DACs' outputs typed per corner until bias_dac is drawn.
 
+## Integration of the margin changes
+
+- **The -8 dBm search decided on a detuned tank at ss_hot and ss_cold.** After the merge, cal_xtor
+  ended at code 7 (-6.60 dBm, 1.40 dB) at ss_hot and code 9 (0.87 dB) at ss_cold. Traced on its
+  waveform: at the bit-3 strobe (486 ns) code 8 gave -8.70 dBm where it settles near -7.3 dBm,
+  so the bit was dropped. bank_c1's VG and VH reservoirs, grown to 4.3 pF for the settle row,
+  charged from the 3 uA string with a time constant of about 0.4 us after the supply ramp, so the
+  on switches' gates were still low through the first decisions. Fix: the string at 15 uA
+  (time constant about 90 ns), with the reservoirs kept; func then read 0.36 / 0.36 / 0.03 /
+  0.14 dB and first_strobe_err_db at most 0.04 dB at tt / ss_hot / ss_cold / ff_cold.
+- **det_offset stopped at its slope.** The tone 0.5 dB above the reference's was made a vector
+  with `let`, which belongs to the plot of its time and is gone after the next `tran`, so every
+  cal_model sample stopped with 'RHS invalid' in a clean-clone CI run. Fix: it is kept as a
+  string variable, as the bisection's values are.
+
 ## CI run time
 
 - **CI over its two-hour limit.** The clean-clone run of the commit that brought the model
