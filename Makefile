@@ -95,7 +95,7 @@ pytest: deps
 
 # signoff/dahpa.toml runs for most of CI, so the drawn blocks' configurations run beside it;
 # each writes its own log, printed in turn at the end. The whole IP runs as many jobs as the
-# machine has cores: 48 jobs at once cost about 8% more CPU time a run than one job a core.
+# machine has cores: a pa_full run among about 30 on 8 cores took 8% more CPU time than alone.
 signoff: build
 	@mkdir -p build/logs; status=0; \
 	signoff run -j $$(nproc) signoff/dahpa.toml > build/logs/dahpa.log 2>&1 & whole=$$!; \

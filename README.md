@@ -52,86 +52,100 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 ## Results
 
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 3c9bf84
-on 2026-12-21, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
-mismatch samples where a row has them. The later commits change only the documents, the
-datasheet (written from this run), the comments of scripts/parallel.py (whose output is
-unchanged) and the `make extract` target, which CI does not use, so they move no figure. In this run the core (pa_stage,
-bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction with
-parallel fingers merged), and lo_buf, bias_dac, det and cmp from their schematics with
-junction areas and estimated wire loads, as the plan keeps them; signoff marks a figure "on
-the schematic" as long as any block of the run is one. The model rows (level_cal,
-model_agree, ook_sidelobe) come from the envelope model fitted in the same run from those
-blocks, and model_agree compares it with the whole PA on the same netlists. The first
-sixteen rows are the specification's, the rest the project's own.
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 35081a5
+on 2026-12-22, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
+mismatch samples where a row has them. The later commits change only the documents and the
+datasheet (written from this run). In this run the core (pa_stage, bank_c1 and bank_c2) was
+simulated from its extracted layout (Magic's extraction with parallel fingers and identical
+stacks merged), and lo_buf, bias_dac, det and cmp from their schematics with junction areas and
+estimated wire loads; signoff marks a figure "on the schematic" as long as any block of the run
+is one. The model rows (level_cal, model_agree, ook_sidelobe) come from the envelope model
+fitted in the same run from those blocks, and model_agree compares it with the whole PA on the
+same netlists. The first sixteen rows are the specification's, the rest the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 20.26 | % | ff_cold | 20.26 | 25.785 | met on the schematic |
-| P_OUT into 50 ohm at the full-power code | at least -6 | -4.4902 | dBm | ss_hot | -4.4902 | -2.3643 | met on the schematic |
-| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.16 | dB | ff_cold | 10.16 | 10.647 | met on the schematic |
-| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 | 1.3302 | dB | ss_hot sample 4 | 0.1456 | 1.3302 | met on the schematic |
-| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.2024 | dB | ss_cold | 0.052606 | 0.2024 | met on the schematic |
-| Total supply power at the full-power code | at most 8 | 6.8135 | mW | tt | 6.8135 | 6.8135 | met on the schematic |
-| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 | 0.2151 | dB | ss_hot | 0.0494 | 0.2151 | met on the schematic |
-| Second harmonic at the full-power code | at most -30 | -20.05 | dBc | ss_hot | -23.258 | -20.05 | missed on the schematic (stretch) |
-| Third harmonic at the full-power code | at most -30 | -17.209 | dBc | ff_cold | -26.685 | -17.209 | missed on the schematic (stretch) |
-| Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 | 13.618 | dB | tt | 13.618 | 13.618 | met on the schematic (stretch) |
-| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.50425 | dB | tt | 0.50425 | 0.50425 | met on the schematic |
-| The same calibration on transistors at every corner | at most 1.5 | 0.50425 | dB | tt | 0.39821 | 0.50425 | met on the schematic |
+| Drain efficiency at the full-power code: P_OUT over output-stage supply power | at least 20 | 29.827 | % | ff_cold | 29.827 | 33.841 | met on the schematic |
+| P_OUT into 50 ohm at the full-power code | at least -6 | -3.3205 | dBm | ss_hot | -3.3205 | -1.0673 | met on the schematic |
+| P_OUT span across the C2 bank, full-power code to least-power code | at least 6 | 10.288 | dB | ff_cold | 10.288 | 10.55 | met on the schematic |
+| Worst calibrated level error of -4, -6 and -8 dBm, on the model, each mismatch sample at each corner | at most 1.5 | 1.1521 | dB | ss_cold sample 4 | 0.1798 | 1.1521 | met on the schematic |
+| Envelope error 50 ns after a full-range code step, both directions | at most 1 | 0.059033 | dB | ss_cold | 0.028993 | 0.059033 | met on the schematic |
+| Total supply power at the full-power code | at most 8 | 6.615 | mW | tt | 6.615 | 6.615 | met on the schematic |
+| Model against transistors: worst P_OUT difference at the -4, -6 and -8 dBm codes | at most 0.5 | 0.1234 | dB | ss_hot | 0.0689 | 0.1234 | met on the schematic |
+| Second harmonic at the full-power code | at most -30 | -26.994 | dBc | ss_hot | -32.403 | -26.994 | missed on the schematic (stretch) |
+| Third harmonic at the full-power code | at most -30 | -15.998 | dBc | ff_cold | -24.436 | -15.998 | missed on the schematic (stretch) |
+| Gaussian-shaped 1 Mb/s OOK (BT 0.5, 10x): first sidelobe below rectangular OOK | at least 6 | 15.847 | dB | tt | 15.847 | 15.847 | met on the schematic (stretch) |
+| Whole IP on transistors with its logic: P_OUT after the -8 dBm start-up calibration, error from target | at most 1.5 | 0.35939 | dB | tt | 0.35939 | 0.35939 | met on the schematic |
+| The same calibration on transistors at every corner | at most 1.5 | 0.35939 | dB | tt | 0.03314 | 0.35939 | met on the schematic |
 | Self-checking bench of the calibration logic around the PA model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
-| Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 | 0.2195 | ns | tt | 0.2195 | 0.2195 | met |
+| Worst setup or hold slack of the routed logic, slow and fast corners | at least 0 | 0.215 | ns | tt | 0.215 | 0.215 | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9862 | V | ff_cold | 1.6254 | 1.9862 | missed on the schematic |
-| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2361 | V | ff_cold | 1.889 | 2.2361 | missed on the schematic |
-| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 0.0051836 | dB | ss_cold | 0.00044247 | 0.0051836 | met on the schematic |
-| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.028621 | V | ss_cold | -0.028621 | 0.008423 | met on the schematic |
-| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.084997 | V | ss_cold | -0.084997 | 0.066331 | met on the schematic |
-| LO buffer N drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 45.684 | % | ss_hot | 45.684 | 49.566 | met on the schematic |
-| LO buffer P drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 52.062 | % | ss_cold | 50.659 | 52.062 | met on the schematic |
-| LO buffer N drive output: swing between the rails | at least 95 | 95.07 | % of VDD | ss_cold | 95.07 | 100 | met on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of every device in pa_stage, bank_c1 and bank_c2 at the full-power code | at most 1.98 | 1.9865 | V | ff_cold | 1.6253 | 1.9865 | missed on the schematic |
+| Worst \|Vgs\|, \|Vgd\|, \|Vds\| of the same devices across the EN edge and both code steps | at most 1.98 | 2.2368 | V | ff_cold | 1.8888 | 2.2368 | missed on the schematic |
+| P_OUT difference of pa_full's two successive 40-cycle windows: the figures are settled | at most 0.05 | 7.5652e-05 | dB | ss_cold | 3.172e-09 | 7.5652e-05 | met on the schematic |
+| P_OUT at the full-power code with room above the -4 dBm level for its calibration | at least -3.5 | -3.3205 | dBm | ss_hot | -3.3205 | -1.0673 | met on the schematic |
+| Drain efficiency at the full-power code under fixed-seed mismatch, each sample | at least 20 | 29.707 | % | ff_cold sample 6 | 29.707 | 31.347 | met on the schematic |
+| Drain efficiency on transistors at the model's -8 dBm code (eff_4dbm_pct and eff_6dbm_pct printed beside it) | at least 15 | 8.0226 | % | ff_cold | 8.0226 | 11.298 | missed on the schematic (stretch) |
+| Stage NMOS Vgs - VT at the N DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.017293 | V | ff_cold | -0.017293 | 0.017267 | met on the schematic |
+| Stage PMOS Vsg - \|VT\| at the P DAC's default code: one code holds near VT at every corner | at least -0.1, at most 0.1 | -0.06477 | V | ss_hot | -0.06477 | 0.023558 | met on the schematic |
+| LO buffer N drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 45.369 | % | ss_hot | 45.369 | 48.029 | met on the schematic |
+| LO buffer P drive output: duty cycle at mid-rail, pa_stage as load | at least 45, at most 55 | 51.959 | % | ss_cold | 50.541 | 51.959 | met on the schematic |
+| LO buffer N drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
 | LO buffer P drive output: swing between the rails | at least 95 | 100 | % of VDD | tt | 100 | 100 | met on the schematic |
-| Common duty at the stage gates: mean of the NMOS on-window and the PMOS off-window | at least 48, at most 52 | 51.968 | % | ss_cold | 49.561 | 51.968 | met on the schematic |
-| Dead time at the stage gates, PMOS off to NMOS on (negative: both conduct) | at least 0, at most 10 | 20.43 | ps | ss_cold | 4.29 | 20.43 | missed on the schematic |
-| Dead time at the stage gates, NMOS off to PMOS on (negative: both conduct) | at least 0, at most 10 | -11.92 | ps | ff_cold | -11.92 | 9.99 | missed on the schematic |
-| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.24751 | dB | ss_cold | -0.24751 | 0.1301 | met on the schematic |
-| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 52.007 | ns | ss_hot | 27.004 | 52.007 | met on the schematic |
-| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3954 | ns | ss_hot | 0.2626 | 0.3954 | met on the schematic |
+| Common duty at the stage gates: mean of the NMOS on-window and the PMOS off-window | at least 48, at most 52 | 51.275 | % | ss_cold | 49.261 | 51.275 | met on the schematic |
+| Dead time at the stage gates, PMOS off to NMOS on (negative: both conduct) | at least 0, at most 10 | 13.29 | ps | ss_cold | 3.23 | 13.29 | missed on the schematic |
+| Dead time at the stage gates, NMOS off to PMOS on (negative: both conduct) | at least 0, at most 10 | -2.71 | ps | ff_cold | -2.71 | -1.04 | missed on the schematic |
+| Shift of the -8 dBm flip point with the committed tt reference: the detector-drift budget line | at least -0.45, at most 0.45 | -0.22833 | dB | ss_cold | -0.22833 | 0.10478 | met on the schematic |
+| Detector acquisition to 0.5 mV after its reset at the -8 dBm tone: within the logic's M = 4 cycles | at most 80 | 65.517 | ns | ss_hot | 51.176 | 65.517 | met on the schematic |
+| Comparator decision at 0.5 mV after the strobe: within half a 50 MHz CMP_CLK period | at most 10 | 0.3948 | ns | ss_hot | 0.2624 | 0.3948 | met on the schematic |
 | Right decisions of four: +-0.5 mV and +-2 mV through the detector | at least 4 | 4 | decisions | tt | 4 | 4 | met on the schematic |
-| Shift of the -8 dBm flip point under mismatch, det and cmp together, with the committed tt reference: the offsets' budget line. The bench turns its offset_mv into dB through the held slope, 20 log10(1 - offset / (slope x 125.9 mV)), so 0.3 dB is about 2 mV at tt. Away from tt the figure also carries the corner's drift | at least -0.3, at most 0.3 | 0.21033 | dB | ff_cold sample 1 | -0.2079 | 0.21033 | met on the schematic |
-| Input-referred rms noise of det and the comparator's preamplifier, a .noise estimate of a clocked circuit: at most a third of the 0.5 mV that the last -8 dBm decisions ask for, so such a decision is wrong less than 0.14% of the time | at most 167 | 141.86 | uV | ss_hot | 118.69 | 141.86 | met on the schematic |
-| Worst start-up of the detector's sink bias, until its current stays within 10% of its final value: a 10 us supply ramp from zero, EN rising with the supply up, and the loop at zero current with EN high. The logic holds det_en high for N_START = 8 cycles (160 ns) before its first reset | at most 120 | 72.587 | ns | ff_cold | 44.736 | 72.587 | met on the schematic |
-| Least settled current of one detector sink unit over the three starts, against 2.5 uA by design: acquisition, droop and the replica's temperature term rest on it | at least 1.8, at most 3.5 | 2.147 | uA | ss_cold | 2.147 | 2.9105 | met on the schematic |
+| Shift of the -8 dBm flip point under mismatch, det and cmp together, with the committed tt reference: the offsets' budget line. The bench turns its offset_mv into dB through the held slope, 20 log10(1 - offset / (slope x 125.9 mV)), so 0.3 dB is about 2 mV at tt. Away from tt the figure also carries the corner's drift | at least -0.3, at most 0.3 | 0.20344 | dB | ss_hot sample 4 | -0.19178 | 0.20344 | met on the schematic |
+| Input-referred rms noise of det and the comparator's preamplifier, a .noise estimate of a clocked circuit: at most a third of the 0.5 mV that the last -8 dBm decisions ask for, so such a decision is wrong less than 0.14% of the time | at most 167 | 145.24 | uV | ss_hot | 121.84 | 145.24 | met on the schematic |
+| Worst start-up of the detector's sink bias, until its current stays within 10% of its final value: a 10 us supply ramp from zero, EN rising with the supply up, and the loop at zero current with EN high. The logic holds det_en high for N_START = 8 cycles (160 ns) before its first reset | at most 120 | 72.418 | ns | ff_cold | 44.734 | 72.418 | met on the schematic |
+| Least settled current of one detector sink unit over the three starts, against 2.5 uA by design: acquisition, droop and the replica's temperature term rest on it | at least 1.8, at most 3.5 | 2.1461 | uA | ss_cold | 2.1461 | 2.9094 | met on the schematic |
 | Largest current of the start-up device after the three starts, under 0.4% of a 2.5 uA branch, so that it does not load the loop | at most 10 | 0.00070931 | nA | ss_hot | 7.7676e-06 | 0.00070931 | met on the schematic |
+| Worst start-up of the bias DACs' feed, until both feed currents stay within 10% of their final values: a 10 us supply ramp from zero, a 1 ns supply step, and both loops at zero current with the supply up. The logic holds pa_en high for N_START = 8 cycles (160 ns) before its first decision | at most 120 | 116.25 | ns | ss_hot | 82.272 | 116.25 | met on the schematic |
+| Least settled feed current of the two bias DACs over the three starts, against 20 uA by design: the code step and the replicas' distance from VT rest on it | at least 14, at most 28 | 16.535 | uA | ss_cold | 16.535 | 23.7 | met on the schematic |
+| Largest current of the two start-up devices after the three starts, under 0.1% of a 10 uA branch, so that they do not load the loops | at most 10 | 0.0014064 | nA | ss_hot | 1.299e-05 | 0.0014064 | met on the schematic |
 
 The three drawn blocks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction
 and one row each, extracted, same run):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest step of the series C1 between successive codes over the mean step, with bank_c2, the detector input and 50 ohm at OUT | at least 0.5 | 0.53739 | LSB | ff_cold | 0.53739 | 0.87545 | met |
-| Smallest step of C2 between successive codes over the mean step, loaded by bank_c1, the detector input and 50 ohm | at least 0.5 | 0.94591 | LSB | ff_cold | 0.94591 | 0.95736 | met |
-| Stage drain efficiency into the full-power network: P_OUT over the stage's supply power | at least 20 | 26.723 | % | ss_hot | 26.723 | 31.115 | met |
+| Smallest step of the series C1 between successive codes over the mean step, with bank_c2, the detector input and 50 ohm at OUT | at least 0.5 | 0.53953 | LSB | ff_cold | 0.53953 | 0.87384 | met |
+| Smallest step of C2 between successive codes over the mean step, loaded by bank_c1, the detector input and 50 ohm | at least 0.5 | 0.94581 | LSB | ff_cold | 0.94581 | 0.95797 | met |
+| Stage drain efficiency into the full-power network: P_OUT over the stage's supply power | at least 20 | 33.304 | % | ss_hot | 33.304 | 34.788 | met |
 
 The whole IP ends SIGNOFF OPEN with every failure in signoff/pending, and its four planted
-faults were all caught. At the typical corner (same run, core extracted): P_OUT -2.97 dBm at the full-power code,
-drain efficiency 22.5%, total supply 6.81 mW (buffer 4.38 mW, stage 2.24 mW); span 10.6 dB;
-the -8 dBm calibration on transistors with the logic ends at code 10 and -7.50 dBm. The
-extracted stage puts 155.6 fF on D at tt and about 195 fF at ff_cold (`signoff sim
-signoff/pa_stage.toml pa_stage_cd`), inside the plan's 0.2 pF budget.
+faults were all caught. At the typical corner (same run, core extracted): P_OUT
+-1.78 dBm at the full-power code, drain efficiency 33.0%,
+total supply 6.62 mW (buffer 4.26 mW, stage
+2.01 mW); span 10.55 dB; the -8 dBm calibration on
+transistors with the logic ends at code 14 and -7.64 dBm.
+The stacked stage puts 119.5 fF on D at tt (`signoff sim signoff/pa_stage.toml pa_stage_cd`).
+Where the stage's power goes, before and after its cascodes were stacked, is in
+doc/loss_budget.md.
 
 The datasheet (doc/datasheet.md) is written by `make datasheet` from the same run, with its
 plots: P_OUT and drain efficiency against the C2 code at every corner (model lines, transistor
 points), the envelope through the EN edges and code steps and the -8 dBm search on
 transistors at tt, and the OOK spectra on the model. Layouts: doc/img/pa_stage.png,
 doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`). doc/img/envelope_steps.png
-and doc/img/calibration.png are the same two transistor plots from the CI run of 4641f12.
+and doc/img/calibration.png are the same two transistor plots from the CI run of 4641f12,
+before the stage was stacked.
 
-CI (`.ci/run` on a clean clone of 3c9bf84, the run above) took 73 minutes on this machine's 8
-cores (548 CPU-minutes), with the whole IP's sign-off 61 minutes and its planted faults 12
-minutes, against the 30 minutes that the specification aims at. The whole-circuit benches,
-model_check's transistor runs and the model's fits for each mismatch sample take most of it.
+CI (`.ci/run` on a clean clone of 35081a5, the run above) took 37 minutes on this machine's 8
+cores (269 CPU-minutes, from `/usr/bin/time`), with the whole IP's sign-off 27.6 minutes and its
+planted faults 9.2 minutes. One `signoff sim signoff/dahpa.toml pa_full --corner tt --samples 0`
+alone on the same machine took 176.7 s of CPU time, so CI's cost is 91 pa_full runs, within the
+project's budget of 100. By the run folders' times, cal_model's 24 fits, the whole-IP decks
+(pa_full with eff_mc's samples, pa_step and cal_xtor) and model_check take most of it. Note that
+pa_full itself takes about twice the CPU time it took at commit bc4bc54 (86 s on this machine),
+so the ratio fell from 114 while CI's own CPU time grew (the CI of bc4bc54 took about 173
+CPU-minutes against a 91 s pa_full on the machine that ran it).
+Which of the merged changes slowed the whole-IP simulation has not been traced.
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 

@@ -422,6 +422,18 @@ with pa_stage extracted (in signoff/dahpa.toml with bank_c1 and bank_c2 extracte
   fills the 0 to 10 ps band at each edge. The P replica runs at a Vsd of about 0.5 V where
   the stage's PMOS sees about 1.1 V at ff_cold, which may account for part of it; this has
   not been checked.
+- **Dead time on the stacked stage, four more attempts.** The 112 um PMOS has a smaller gate, so
+  the P drive's edges moved: with the kept buffer the lo_buf bench gives rise 8.3 / 11.7 / 13.3
+  / 3.2 ps and fall -2.6 / -1.0 / -1.5 / -2.7 ps (tt, ss_hot, ss_cold, ff_cold). Because both
+  gates are AC-coupled, a change of one drive's duty moves the DC level of its gate and so both
+  of its threshold crossings. Attempts, as duty N / duty P / common duty / rise / fall at the
+  same corners:
+  - xm6p m 9 to 8: rise 7.7 / 11.3 / 12.6 / 2.5, fall -4.9 / -4.1 / -4.6 / -4.4;
+  - that and xm6n 5 to 4.5 um: rise 7.9 / 11.5 / 12.8 / 2.6, fall -2.6 / -0.9 / -1.8 / -1.8;
+  - xm5n 6 to 7 um: rise 9.9 / 13.3 / 15.0 / 4.7, fall -0.8 / 1.8 / 0.5 / -1.9, duty N 43.7%
+    at ss_hot;
+  - that and xm5p 3.75 to 4.25 um: rise 9.6 / 13.3 / 14.5 / 4.1, fall -3.3 / -1.7 / -3.2 / -3.6.
+  None was kept. The spread of the rising edge (10.1 ps) is the P bias's, not the buffer's.
 - **The stage's row with bias_dac in its bench.** Biasing pa_stage_tx through the DACs gave
   the same figures within 0.03 points, but signoff judges a row of the stage's analog
   configuration on drawn blocks alone and failed it while bias_dac is a schematic. The bench

@@ -243,6 +243,11 @@ PMOS still at 160 um (commit 21ada33).
 | ss_cold | 25.8 | 28.1 | 32.6 | -3.37 | 1.41 | 0.790 | 1.626 |
 | ff_cold | 20.3 | 22.4 | 28.0 | -1.45 | 2.56 | 0.996 | 1.987 |
 
+These figures are the stage's alone, with the bias DACs and the load at OUT as they were at
+commit bc4bc54. With the fed bias DACs (VM nearer mid-rail) and the smaller load at OUT (R' 590
+ohm at the full-power code) as well, the clean-clone CI run of commit 35081a5 gives 33.0 / 31.2 /
+33.8 / 29.8% at tt / ss_hot / ss_cold / ff_cold (README).
+
 The 1.987 V at ff_cold is bank_c1's xmn1_1 |Vgd| with D at 1.99 V, as before the change. D is
 a sinusoid from 0.16 to 1.48 V at ss_hot, now about as far from either rail. At ff_cold it is
 clipped at both rails and passes them by up to 0.03 V (pa_full) and by 0.10 V (pa_step, -0.10 to
