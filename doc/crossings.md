@@ -17,7 +17,8 @@ passives following the devices, and two corners with the passives against them:
 
 The figures below come from `make crossings` (`signoff sim crossings/dahpa.toml lo_buf pa_stage
 bias_dac banks det cmp pa_full --corner ... --samples 0`), run once on 2026-12-22 in the work
-tree of commit 2026928, whose circuits are those of the CI run in the README. pa_stage, bank_c1
+tree of commit 2026928. The CI run in the README is of commit 35081a5, whose only circuit change since
+is bank_c1's VG and VH string (3 to 15 uA, the same ratio); these runs were not repeated on it. pa_stage, bank_c1
 and bank_c2 were simulated extracted, every other block as a schematic.
 
 ## Results

@@ -5,7 +5,8 @@ corner of CI, and model_check (the model's three level codes, then the whole PA 
 at those codes, with the sample's mismatch in both) with six samples at ss_hot, where full power
 and so the -4 dBm level are least. The figures come from `make mismatch` (`signoff sim
 mismatch/dahpa.toml pa_full model_check`, outside CI), run once on 2026-12-22 in the work tree of
-commit 2026928, whose circuits are those of the CI run in the README. pa_stage, bank_c1 and
+commit 2026928. The CI run in the README is of commit 35081a5, whose only circuit change since
+is bank_c1's VG and VH string (3 to 15 uA, the same ratio); these runs were not repeated on it. pa_stage, bank_c1 and
 bank_c2 were simulated extracted, every other block as a schematic.
 
 ## pa_full
