@@ -31,8 +31,9 @@ xm4c pp enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * N DRIVE
 * It drives the 0.1 pF coupling cap in series with the NMOS gate. The 6 um pull-down ends the
-* NMOS on-window inside the PMOS off-window, which is about 17 ps shorter at ff_cold than at
-* ss_cold. The pull-up keeps OUTN's duty at mid-rail above 45% at ss_hot.
+* NMOS on-window early, because the PMOS off-window is about 17 ps shorter at ff_cold than at
+* ss_cold. With the stacked stage it still ends 1 to 3 ps late (drive_dead_fall). The pull-up
+* keeps OUTN's duty at mid-rail above 45% at ss_hot.
 xm5p OUTN pn VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=3 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xm5n OUTN pn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

@@ -14,7 +14,7 @@ xk D CG i S sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.46 pd=4.29 ps=4.23
 .subckt pa_stage VDDPA VSS INN INP EN VBN VBP D
 
 * OUTPUT STACKS
-* The PMOS is 3.5 times the NMOS (112 um against 32 um), which puts VM at 0.50 to 0.52 VDD at the
+* The PMOS is 3.5 times the NMOS (112 um against 32 um), which puts VM at 0.46 to 0.49 VDD at the
 * bias DACs' default codes. At five times, VM sat at 0.53 to 0.56 VDD, and the PMOS inner node's
 * charge and the overlap of the two stacks cost 1.5 to 3.5 points of efficiency.
 * Each stack is drawn apart, with its own inner node.
