@@ -31,7 +31,7 @@ module pa_ctrl #(
   // SEARCH STATE
   typedef enum logic [2:0] {IDLE, START, SETTLE, RESET, ACQUIRE, STROBE} state_t;
 
-  // stored codes before calibration: the envelope model's search at tt
+  // stored codes: each holds from reset until its level is first searched
   localparam logic [4:0] CODE_M4_DEFAULT = 5'd1;
   localparam logic [4:0] CODE_M6_DEFAULT = 5'd6;
   localparam logic [4:0] CODE_M8_DEFAULT = 5'd11;

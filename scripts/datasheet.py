@@ -41,7 +41,8 @@ C1 and C2 are binary 5-bit cap_mim_m3_1 banks, and C1 follows C2 through a fixed
 keeps the tank tuned at 2.44 GHz. C2 code 0 is full power and code 31 the least. At start-up
 the SystemVerilog controller pa_ctrl calibrates the -4, -6 and -8 dBm levels: a source-follower
 peak detector and a StrongARM comparator compare the output with a reference for each level,
-and a binary search finds the C2 code of each level."""
+and a binary search finds the C2 code of each level. The levels hold at the supply at which the
+search ran, because P_OUT follows VDD squared, so the search is repeated after the supply moves."""
 
 
 class DatasheetError(Exception):

@@ -7,7 +7,8 @@ tapped-capacitor transformer: two binary 5-bit MIM banks, C1 from the drain node
 tap OUT and C2 from OUT to ground, with C1 following C2 through a fixed table so that the
 tank stays tuned. At start-up it calibrates its -4, -6 and -8 dBm levels: a peak detector
 and a StrongARM comparator compare the output with a reference, and a SystemVerilog binary
-search finds the C2 code of each level.
+search finds the C2 code of each level. The levels hold at the supply at which the search
+ran, because P_OUT follows VDD squared, so the search is repeated after the supply moves.
 
 ```
  LO (50 ohm) --> lo_buf --> pa_stage --D--+-- coil 6.4 nH, Q 12 --VM--| C_bp |-- VSS
