@@ -368,12 +368,13 @@ schematics with estimated wire loads.
      - Closed: rows det_startup, det_sink and det_startup_off met at every corner (start-up
        within 61 / 65 / 45 / 72 ns against 120 ns).
    * - DR26
-     - Met: CI took 269 CPU-minutes against 176.7 s for one pa_full run at tt alone on the same
-       machine, a ratio of 91 with eff_mc's twelve runs in. The whole IP runs one job a core
-       (a pa_full run among about 30 on 8 cores took 8% more CPU time than alone), det_offset bisects from 4 mV out (7
-       transients where it took 11), and model_check fits without the detector's transfer. Note
-       that pa_full itself now takes about twice its former CPU time, which lowers the ratio; the
-       cause has not been traced.
+     - Missed in the clean-clone CI of f454b3e: 257.6 CPU-minutes against 134.7 s for one
+       pa_full run at tt alone on the same machine, a ratio of 115 (signoff/pending, ci_cost).
+       The same circuits and benches gave 91 in the CI of 35081a5 (269 CPU-minutes against
+       176.7 s on the machine that ran it), with eff_mc's twelve runs in. The whole IP runs one
+       job a core (a pa_full run among about 30 on 8 cores took 8% more CPU time than alone),
+       det_offset bisects from 4 mV out (7 transients where it took 11), and model_check fits
+       without the detector's transfer.
    * - DR27
      - Open: the stacked stage and the smaller bank_c2 switches are drawn by their own scripts'
        code, but lib.tcl still holds the channel router that the three scripts use.

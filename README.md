@@ -53,10 +53,10 @@ and reset test are in `tb/`, and its script through the stock OpenROAD flow is i
 ## Results
 
 The table below is the one that `signoff run signoff/dahpa.toml` wrote
-(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit 35081a5
+(build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit f454b3e
 on 2026-12-22, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
-mismatch samples where a row has them. The later commits change only the documents, the
-datasheet (written from this run) and a comment of signoff/dahpa.toml. In this run the core (pa_stage, bank_c1 and bank_c2) was
+mismatch samples where a row has them. The later commits change only the documents and the
+datasheet (written from this run). In this run the core (pa_stage, bank_c1 and bank_c2) was
 simulated from its extracted layout (Magic's extraction with parallel fingers and identical
 stacks merged), and lo_buf, bias_dac, det and cmp from their schematics with junction areas and
 estimated wire loads; signoff marks a figure "on the schematic" as long as any block of the run
@@ -110,6 +110,9 @@ same netlists. The first sixteen rows are the specification's, the rest the proj
 | Least settled feed current of the two bias DACs over the three starts, against 20 uA by design: the code step and the replicas' distance from VT rest on it | at least 14, at most 28 | 16.535 | uA | ss_cold | 16.535 | 23.7 | met on the schematic |
 | Largest current of the two start-up devices after the three starts, under 0.1% of a 10 uA branch, so that they do not load the loops | at most 10 | 0.0014064 | nA | ss_hot | 1.299e-05 | 0.0014064 | met on the schematic |
 
+Without calibration, pa_ctrl's stored codes (1, 6 and 11, held from reset until each level is
+first searched) miss their levels by up to 2.48 dB (cal_model, model, at ff_cold sample 4).
+
 The three drawn blocks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction
 and one row each, extracted, same run):
 
@@ -137,16 +140,17 @@ doc/img/bank_c1.png and doc/img/bank_c2.png (`make layout-png`). doc/img/envelop
 and doc/img/calibration.png are the same two transistor plots from the CI run of 4641f12,
 before the stage was stacked.
 
-CI (`.ci/run` on a clean clone of 35081a5, the run above) took 37 minutes on this machine's 8
-cores (269 CPU-minutes, from `/usr/bin/time`), with the whole IP's sign-off 27.6 minutes and its
-planted faults 9.2 minutes. One `signoff sim signoff/dahpa.toml pa_full --corner tt --samples 0`
-alone on the same machine took 176.7 s of CPU time, so CI's cost is 91 pa_full runs, within the
-project's budget of 100. By the run folders' times, cal_model's 24 fits, the whole-IP decks
-(pa_full with eff_mc's samples, pa_step and cal_xtor) and model_check take most of it. Note that
-pa_full itself takes about twice the CPU time it took at commit bc4bc54 (86 s on this machine),
-so the ratio fell from 114 while CI's own CPU time grew (the CI of bc4bc54 took about 173
-CPU-minutes against a 91 s pa_full on the machine that ran it).
-Which of the merged changes slowed the whole-IP simulation has not been traced.
+CI (`.ci/run` on a clean clone of f454b3e, the run above) took 36 minutes on this machine's 8
+cores (257.6 CPU-minutes, from `/usr/bin/time`), with the whole IP's sign-off 28.6 minutes and
+its planted faults 6.9 minutes. One `signoff sim signoff/dahpa.toml pa_full --corner tt
+--samples 0` alone on the same machine took 134.7 s of CPU time (131.9 and 133.2 s on two more
+runs), so CI's cost is 115 pa_full runs, over the project's budget of 100; signoff/pending lists
+it. The circuits, benches and configurations are those of the CI run of 35081a5 but for
+comments; that run took 269 CPU-minutes against a 176.7 s pa_full on the machine that ran it, a
+ratio of 91, so with the same circuits the ratio moved by about a quarter between the two runs.
+By the run folders' times, cal_xtor at its four corners (about 6400 s), cal_model's 24 fits
+(3500 s), pa_full with eff_mc's samples (2300 s), pa_step (2000 s) and model_check (1300 s) take
+most of it.
 
 What is not met, or not built yet, is listed in `signoff/pending`, which CI prints.
 

@@ -68,26 +68,25 @@ the first search.
 
 ## Results
 
-From `signoff run signoff/dahpa.toml` in the clean-clone CI run of commit 3c9bf84. The model
-is fitted from the extracted banks and stage (Magic's extraction with parallel fingers
-merged) with lo_buf, bias_dac, det and cmp as schematics, and model_check's transistor runs
-are the whole PA, core extracted.
+From `signoff run signoff/dahpa.toml` in the clean-clone CI run of commit f454b3e, the run of
+the README's results. The model is fitted from the extracted banks and stage (Magic's
+extraction with parallel fingers and identical stacks merged) with lo_buf, bias_dac, det and
+cmp as schematics, and model_check's transistor runs are the whole PA, core extracted.
 
 | Corner | Codes of -4 / -6 / -8 dBm | Model P_OUT (dBm) | Transistors P_OUT (dBm) | model_err_db |
 |---|---|---|---|---|
-| tt | 2 / 6 / 11 | -4.12 / -5.90 / -7.98 | -4.01 / -5.81 / -7.91 | 0.114 |
-| ss_hot | 0 / 3 / 8 | -4.57 / -5.94 / -8.19 | -4.67 / -6.12 / -8.40 | 0.215 |
-| ss_cold | 0 / 4 / 9 | -3.99 / -6.07 / -8.20 | -3.94 / -6.04 / -8.19 | 0.049 |
-| ff_cold | 3 / 8 / 13 | -3.88 / -6.07 / -8.04 | -3.74 / -5.96 / -7.96 | 0.144 |
+| tt | 5 / 9 / 15 | -4.24 / -6.02 / -8.14 | -4.17 / -5.96 / -8.10 | 0.069 |
+| ss_hot | 2 / 6 / 11 | -4.01 / -6.06 / -7.94 | -4.13 / -6.15 / -8.04 | 0.123 |
+| ss_cold | 3 / 7 / 12 | -4.03 / -6.01 / -8.07 | -4.11 / -6.07 / -8.12 | 0.080 |
+| ff_cold | 6 / 11 / 17 | -3.98 / -5.82 / -7.95 | -3.90 / -5.77 / -7.91 | 0.080 |
 
 The calibration on the model (cal_model, six fixed-seed samples at each corner) ends within
-0.15 to 0.32 dB of the targets at tt, 0.37 to 0.54 dB at ff_cold and 0.48 to 1.10 dB at
-ss_cold. At ss_hot the samples end 0.40 to 1.33 dB from target, against the specification's
-1.5 dB: the worst, sample 4, gives only -5.33 dBm at the full-power code, so -4 dBm is out of
-reach there. The same shortfall of full power at ss_hot under mismatch is in the mismatch
-record of pa_full on transistors. Without calibration, pa_ctrl's stored codes (the codes that
-the search finds at tt) miss their levels by up to 0.32 dB at tt, 0.85 dB at ff_cold, 1.10 dB
-at ss_cold and 2.00 dB at ss_hot (untrimmed_db).
+0.28 to 0.52 dB of the targets at tt, 0.38 to 0.73 dB at ss_hot, 0.70 to 1.15 dB at ss_cold
+and 0.18 to 0.33 dB at ff_cold, against the specification's 1.5 dB. The worst, ss_cold sample
+4, ends its -8 dBm search at code 15 and -9.15 dBm. Without calibration, pa_ctrl's stored codes
+miss their levels by up to 1.81 dB at tt, 0.39 dB at ss_hot, 0.84 dB at ss_cold and 2.48 dB at
+ff_cold (untrimmed_db, worst of the six samples); at tt they give about -2.2 / -4.7 / -6.6 dBm,
+each above its level.
 
-The Gaussian-shaped OOK's first sidelobe (1 to 2 MHz from the carrier) is 26.8 dB below its
-main lobe, and the rectangular OOK's 13.2 dB: 13.6 dB apart.
+The Gaussian-shaped OOK's first sidelobe (1 to 2 MHz from the carrier) is 29.0 dB below its
+main lobe, and the rectangular OOK's 13.2 dB: 15.8 dB apart.
