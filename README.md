@@ -56,8 +56,8 @@ The table below is the one that `signoff run signoff/dahpa.toml` wrote
 (build/signoff/dahpa/spec/table.md) when `.ci/run` ran on a clean clone of commit f454b3e
 on 2026-12-22, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
 mismatch samples where a row has them. The later commits change only the documents, the
-datasheet (written from this run) and signoff/pending (its ci_cost row). In this run the core (pa_stage, bank_c1 and bank_c2) was
-simulated from its extracted layout (Magic's extraction with parallel fingers and identical
+datasheet (written from this run) and signoff/pending (its ci_cost row). In this run the core
+(pa_stage, bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction with parallel fingers and identical
 stacks merged), and lo_buf, bias_dac, det and cmp from their schematics with junction areas and
 estimated wire loads; signoff marks a figure "on the schematic" as long as any block of the run
 is one. The model rows (level_cal, model_agree, ook_sidelobe) come from the envelope model
@@ -110,8 +110,8 @@ same netlists. The first sixteen rows are the specification's, the rest the proj
 | Least settled feed current of the two bias DACs over the three starts, against 20 uA by design: the code step and the replicas' distance from VT rest on it | at least 14, at most 28 | 16.535 | uA | ss_cold | 16.535 | 23.7 | met on the schematic |
 | Largest current of the two start-up devices after the three starts, under 0.1% of a 10 uA branch, so that they do not load the loops | at most 10 | 0.0014064 | nA | ss_hot | 1.299e-05 | 0.0014064 | met on the schematic |
 
-Without calibration, pa_ctrl's stored codes (1, 6 and 11, held from reset until each level is
-first searched) miss their levels by up to 2.48 dB (cal_model, model, at ff_cold sample 4).
+Without calibration, pa_ctrl's stored codes miss their levels by up to 2.48 dB (cal_model,
+model, at ff_cold sample 4).
 
 The three drawn blocks end SIGNOFF PASS in their own configurations (DRC, LVS, extraction
 and one row each, extracted, same run):

@@ -63,8 +63,8 @@ in the same sample. No fit result is committed or cached, and every command refi
 | ook_model | fit, then 127 bits of PRBS7 at 1 Mb/s through the model, Gaussian-shaped (BT 0.5, 10 codes a bit, C1 from the table, EN off below the least code) and rectangular | sidelobe_db |
 | logic | fit at tt, written as the PA table of the logic's behavioural PA | (the logic's figures) |
 
-The model's untrimmed figure uses pa_ctrl's stored codes (1, 6 and 11), which serve only until
-the first search.
+The model's untrimmed figure uses pa_ctrl's stored codes (1, 6 and 11), each held from reset
+until its level is first searched.
 
 ## Results
 
