@@ -57,8 +57,8 @@ The table below is the one that `signoff run signoff/dahpa.toml` wrote
 on 2026-12-22, worst over the corners tt, ss_hot, ss_cold and ff_cold and over the six
 mismatch samples where a row has them. The later commits change only the documents, the
 datasheet (written from this run) and signoff/pending (its ci_cost row). In this run the core
-(pa_stage, bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction with parallel fingers and identical
-stacks merged), and lo_buf, bias_dac, det and cmp from their schematics with junction areas and
+(pa_stage, bank_c1 and bank_c2) was simulated from its extracted layout (Magic's extraction
+with parallel fingers and identical stacks merged), and lo_buf, bias_dac, det and cmp from their schematics with junction areas and
 estimated wire loads; signoff marks a figure "on the schematic" as long as any block of the run
 is one. The model rows (level_cal, model_agree, ook_sidelobe) come from the envelope model
 fitted in the same run from those blocks, and model_agree compares it with the whole PA on the
